@@ -5,20 +5,30 @@ CONFIG  ?= signoff/pepcap.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test unit signoff sizing sim plots lock clean
+.PHONY: all test unit layout signoff sizing sim plots lock clean
 
 # typical channel and its figures
 all:
 	signoff sim $(CONFIG) channel --corner tt
 
 # what CI runs
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# drawn blocks, GDS in build/gds
+DRAWN   := pepcap_fbarray pepcap_pseudor
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) $< $@
+
 signoff:
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
 
