@@ -17,6 +17,7 @@ xota    VDD 0 vref MIC OUT ib_ota settle                pepcap_ota
 xarray  VDD 0 MIC OUT servo T0 T1 T2 T3                 pepcap_fbarray
 xpseudo VDD 0 MIC servo vraw settle                     pepcap_pseudor
 xservo  VDD 0 OUT vmid servo ib_servo settle            pepcap_servo
+xtop    VDD 0 MIC OUT servo vref vraw                   pepcap_top
 
 eforce_mic   MICX   0 vref 0 1
 eforce_servo SERVOX 0 vref 0 1

@@ -9,5 +9,41 @@ xota    VDD VSS vref MIC OUT ib_ota settle                pepcap_ota
 xarray  VDD VSS MIC OUT servo T0 T1 T2 T3                 pepcap_fbarray
 xpseudo VDD VSS MIC servo vraw settle                     pepcap_pseudor
 xservo  VDD VSS OUT vmid servo ib_servo settle            pepcap_servo
+xtop    VDD VSS MIC OUT servo vref vraw                   pepcap_top
 
 .ends pepcap
+
+*------------------------------------------------------------------------------
+* Well junctions and routes of the top level
+*------------------------------------------------------------------------------
+* Magic extracts no well junction as a device, so the diodes of the wells
+* drawn in pepcap_pseudor stand here, on that cell's ports. The routes
+* between blocks are not drawn yet, so their loads are estimates: sky130
+* met2 over field about 0.04 fF/um, met3 over a met2 shield 0.10 fF/um,
+* 0.5 um lines, and an open side facing another net 0.03 fF/um at 1 um.
+.subckt pepcap_top VDD VSS MIC OUT SERVO VREF VRAW
+
+* ---------------------------------------------------------------- pseudo-resistor wells
+* n-well on SERVO, 3.4 um x 9.0 um, holding XRA, XRB and the tap
+DNW    VSS   SERVO  pepcap_ps2nw area=30.6 pj=24.8
+* isolated p-well on VRAW, 3.5 um x 3.0 um, holding XSA, XSB and the tap
+DPW    VRAW  VDD    pepcap_pw2dn area=10.5 pj=13
+* deep n-well with its n-well ring on VDD, 6.5 um x 6.0 um
+DDN    VSS   VDD    pepcap_ps2dn area=39   pj=25
+
+* ---------------------------------------------------------------- routes
+* MIC: 120 um of met3 from the array's top-plate bus to the OTA gate and
+* the pseudo-resistor, over a met2 VSS shield with VSS walls beside it
+CRMICS MIC   VSS    14f
+* MIC to VDD: only the two via stacks at the block edges see a VDD wire
+CRMICD MIC   VDD    0.2f
+* OUT: 200 um of met2 to the array, the servo and the pin
+CROUT  OUT   VSS    10f
+* SERVO: 120 um of met2 to the array's Cz plate and the pseudo-resistor well
+CRSRV  SERVO VSS    6f
+* VREF: 150 um of met2 from the filter to the OTA
+CRREF  VREF  VSS    7f
+* VRAW: 100 um of met1 to the pseudo-resistor's p-well
+CRRAW  VRAW  VSS    5f
+
+.ends pepcap_top

@@ -20,17 +20,6 @@ XRB  MID  MID    B    B  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=8    ad=0.1218 as
 XSA  A    SETTLE MID  W  sky130_fd_pr__nfet_g5v0d10v5 w=3.16 l=0.5  ad=0.0841 as=1.83   pd=3.16 ps=10.64
 XSB  MID  SETTLE B    W  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- wells
-* n-well on B, 3.4 um x 9.0 um, holding XRA, XRB and the tap. It sits on B,
-* not W, because ngspice's gmin across each junction would tie A to W a
-* million times harder than XRA does at -40 C, and the servo would lose the
-* operating point. The servo supplies the well's substrate current instead.
-DNW   VSS   B     pepcap_ps2nw area=30.6 pj=24.8
-* isolated p-well on W, 3.5 um x 3.0 um, holding XSA, XSB and the tap
-DPW   W     VDD   pepcap_pw2dn area=10.5 pj=13
-* deep n-well with its n-well ring on VDD, 6.5 um x 6.0 um
-DDN   VSS   VDD   pepcap_ps2dn area=39   pj=25
-
 * ---------------------------------------------------------------- wire loads
 CWA   A      VSS  2f
 CWB   B      VSS  2f
