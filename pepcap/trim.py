@@ -75,8 +75,12 @@ def choose_code(gains, target_db=TARGET_DB):
     inverse_low = 10 ** (-gains[low] / 20)
     inverse_high = 10 ** (-gains[high] / 20)
     slope = (inverse_high - inverse_low) / (high - low)
-    if slope == 0:
-        raise TrimError("gain does not change with code")
+    # Cf grows with code, so 1/gain must too. A file whose gain rises with
+    # code comes from swapped codes or a miswired array, and its fit would
+    # still return a code.
+    if slope <= 0:
+        raise TrimError(f"gain does not fall as code rises ({gains[low]:.3f} dB at code {low}, "
+                        f"{gains[high]:.3f} dB at code {high}): codes swapped or array miswired")
     ideal = low + (10 ** (-target_db / 20) - inverse_low) / slope
     code = min(max(round(ideal), 0), MAX_CODE)
     predicted_db = -20 * math.log10(inverse_low + slope * (code - low))
