@@ -17,6 +17,9 @@ from pepcap.measure import MeasureError
 
 SIGNAL_HZ = 1e3
 BAND_HZ = (20.0, 20e3)
+# What is left of the gmin across the junctions at -40 C (about -3e-18 S),
+# far below a conductance whose noise would show at the input
+JUNCTION_ROUNDING_S = 1e-16
 
 
 def channel(folder):
@@ -103,7 +106,10 @@ def noise(folder):
     gain = measure.read_table(os.path.join(folder, "noise_gain.txt"), ["gain"])["gain"][0]
     if gain <= 0:
         raise MeasureError("zero gain at 1 kHz")
-    figures = {}
+    conductance = measure.read_table(os.path.join(folder, "junctions.txt"), ["g_mic"])["g_mic"][0]
+    if conductance < -JUNCTION_ROUNDING_S:
+        raise MeasureError(f"conductance at MIC is {conductance} S, negative")
+    figures = {"g_mic_fs": 1e15 * conductance}
     for label, name, column in (("vn_transistors_uv", "noise_transistors.txt", "transistors"),
                                 ("vn_uv", "noise_total.txt", "total")):
         table = measure.read_table(os.path.join(folder, name), ["frequency", column])

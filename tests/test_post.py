@@ -70,14 +70,33 @@ def test_codes_must_be_in_order(tmp_path):
         post.codes(str(tmp_path))
 
 
-def test_noise_refers_output_to_input(tmp_path):
+def write_noise(folder, conductance):
     frequency = np.logspace(1, math.log10(40e3), 200)
-    write(tmp_path, "noise_gain.txt", {"gain": 2.0})
-    write(tmp_path, "noise_transistors.txt", {"frequency": frequency, "transistors": np.full_like(frequency, 2e-8)})
-    write(tmp_path, "noise_total.txt", {"frequency": frequency, "total": np.full_like(frequency, 4e-8)})
+    write(folder, "noise_gain.txt", {"gain": 2.0})
+    write(folder, "junctions.txt", {"g_mic": conductance})
+    write(folder, "noise_transistors.txt", {"frequency": frequency, "transistors": np.full_like(frequency, 2e-8)})
+    write(folder, "noise_total.txt", {"frequency": frequency, "total": np.full_like(frequency, 4e-8)})
+
+
+def test_noise_refers_output_to_input(tmp_path):
+    write_noise(tmp_path, 3.5e-15)
     figures = post.noise(str(tmp_path))
     assert figures["vn_transistors_uv"] == pytest.approx(1e-2 * math.sqrt(19980), rel=1e-3)
     assert figures["vn_uv"] == pytest.approx(2e-2 * math.sqrt(19980), rel=1e-3)
+    assert figures["g_mic_fs"] == pytest.approx(3.5)
+
+
+def test_noise_refuses_negative_conductance(tmp_path):
+    write_noise(tmp_path, -2e-15)
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path))
+
+
+def test_noise_needs_the_conductance(tmp_path):
+    write_noise(tmp_path, 1e-15)
+    (tmp_path / "junctions.txt").write_text(" g_mic\n")
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path))
 
 
 def test_missing_run_file_exits_one(tmp_path, capsys):
