@@ -87,6 +87,16 @@ def harmonic_distortion(time, signal, frequency, cycles, harmonics=9):
     return 100.0 * math.sqrt(power) / fundamental
 
 
+def window_mean(time, signal, start, stop):
+    """Mean of a signal over start to stop, which the record must cover."""
+    if start >= stop or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"record {time[0]:g} s to {time[-1]:g} s does not cover {start:g} s to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start:g} s to {stop:g} s")
+    return float(np.mean(signal[inside]))
+
+
 def settle_time(time, signal, target, tolerance):
     """First time after which |signal - target| stays within tolerance to the end.
 

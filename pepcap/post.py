@@ -17,6 +17,10 @@ from pepcap.measure import MeasureError
 
 SIGNAL_HZ = 1e3
 BAND_HZ = (20.0, 20e3)
+# overload burst of benches/burst.sp, its recovery time and averaging window
+BURST_S = (1e-3, 11e-3)
+RECOVERY_S = 10e-3
+WINDOW_S = 0.5e-3
 # What is left of the gmin across the junctions at -40 C (about -3e-18 S),
 # far below a conductance whose noise would show at the input
 JUNCTION_ROUNDING_S = 1e-16
@@ -127,8 +131,22 @@ def startup(folder):
     return {"t_settle_ms": 1e3 * max(out_settled, vref_settled)}
 
 
+def burst(folder):
+    """VREF and OUT 10 ms after a 10 ms overload burst, against VREF before it."""
+    table = measure.read_table(os.path.join(folder, "burst.txt"), ["time", "v(out)", "v(vdd)", "v(x1.vref)"])
+    time = table["time"]
+    start, stop = BURST_S
+    after = stop + RECOVERY_S
+    vref_before = measure.window_mean(time, table["v(x1.vref)"], start - WINDOW_S, start)
+    vref_after = measure.window_mean(time, table["v(x1.vref)"], after, after + WINDOW_S)
+    out_after = measure.window_mean(time, table["v(out)"], after, after + WINDOW_S)
+    half_supply = measure.window_mean(time, table["v(vdd)"], after, after + WINDOW_S) / 2
+    return {"vref_shift_mv": 1e3 * (vref_after - vref_before),
+            "out_mid_mv": 1e3 * (out_after - half_supply)}
+
+
 BENCHES = {function.__name__: function for function in
-           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup)}
+           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup, burst)}
 
 
 def main(argv):

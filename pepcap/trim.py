@@ -114,13 +114,20 @@ end
 """
 
 
+def read_fixture(root, name):
+    """A bench fixture with its bench includes inlined and its cell includes made absolute."""
+    with open(os.path.join(root, name)) as handle:
+        text = handle.read()
+    text = re.sub(r"(?m)^\.include (benches/\S+)$", lambda match: read_fixture(root, match.group(1)), text)
+    return text.replace(".include cells/", f".include {root}/cells/")
+
+
 def simulate_gains(folder, name, header, netlist, temp, vdd, codes):
     """Gain in dB at 1 kHz for each code, from one ngspice run of the channel fixture."""
     root = os.getcwd()
     header = re.sub(r"(?im)^\.temp\s.*$", f".temp {temp}", header)
     header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", header)
-    with open(os.path.join(root, "benches", "channel.inc")) as handle:
-        fixture = handle.read().replace(".include cells/", f".include {root}/cells/")
+    fixture = read_fixture(root, "benches/channel.inc")
     table = f"{name}.txt"
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:

@@ -106,3 +106,24 @@ def test_missing_run_file_exits_one(tmp_path, capsys):
 
 def test_unknown_bench_exits_two():
     assert post.main(["post", "nobench", "."]) == 2
+
+
+def write_burst(folder, vref_before, vref_after, out_after, stop=21.5e-3):
+    time = np.arange(0, stop + 1e-6, 2e-6)
+    vref = np.where(time < 1.1e-3, vref_before, vref_after)
+    out = np.where(time < 20.9e-3, 1.5, out_after)
+    write(folder, "burst.txt", {"time": time, "v(out)": out, "v(vdd)": np.full_like(time, 1.8), "v(x1.vref)": vref})
+
+
+@pytest.mark.parametrize("before, after", [(0.540, 0.523), (0.523, 0.540)])
+def test_burst_shift_keeps_its_sign(tmp_path, before, after):
+    write_burst(tmp_path, before, after, 0.857)
+    figures = post.burst(str(tmp_path))
+    assert figures["vref_shift_mv"] == pytest.approx(1e3 * (after - before), abs=1e-6)
+    assert figures["out_mid_mv"] == pytest.approx(-43.0, abs=1e-6)
+
+
+def test_burst_needs_the_recovery(tmp_path):
+    write_burst(tmp_path, 0.54, 0.54, 0.9, stop=15e-3)
+    with pytest.raises(MeasureError):
+        post.burst(str(tmp_path))
