@@ -5,7 +5,7 @@ CONFIG  ?= signoff/pepcap.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test unit layout signoff sizing sim plots lock clean
+.PHONY: all test unit layout layout-png signoff sizing sim plots lock clean
 
 # typical channel and its figures
 all:
@@ -23,6 +23,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) $< $@
+
+# layout pictures for the datasheet
+layout-png: $(DRAWN:%=doc/plots/%.png)
+
+doc/plots/%.png: build/gds/%.gds layout/png.py
+	$(PYTHON) layout/png.py $< $@
 
 signoff:
 	for config in signoff/*.toml; do \

@@ -4,57 +4,59 @@
 .subckt pepcap_fbarray VDD VSS IN OUT SERVO T0 T1 T2 T3
 
 *---------------------------------------------------------------- fixed units
-* 32 units of 15.5 fF; top plates on IN, bottom plates on OUT
-XCF0  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF1  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF2  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF3  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF4  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF5  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF6  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF7  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF8  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF9  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF10 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF11 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF12 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF13 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF14 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF15 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF16 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF17 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF18 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF19 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF20 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF21 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF22 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF23 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF24 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF25 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF26 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF27 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF28 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF29 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF30 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCF31 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+* 32 units; top plates on IN, bottom plates on OUT. A 2.6 um unit is 15.2 fF
+* in the kit's model, and the extraction adds 0.46 fF from the IN met4 over
+* each unit, so the drawn unit is 15.7 fF and code 7 stays near 6.0 dB.
+XCF0  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF1  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF2  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF3  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF4  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF5  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF6  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF7  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF8  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF9  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF10 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF11 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF12 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF13 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF14 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF15 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF16 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF17 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF18 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF19 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF20 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF21 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF22 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF23 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF24 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF25 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF26 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF27 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF28 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF29 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF30 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCF31 IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 *---------------------------------------------------------------- trim units
 * identical units only, so 1/gain stays linear in code
-XCT0_0 IN P0 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT1_0 IN P1 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT1_1 IN P1 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT2_0 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT2_1 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT2_2 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT2_3 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_0 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_1 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_2 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_3 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_4 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_5 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_6 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-XCT3_7 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCT0_0 IN P0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT1_0 IN P1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT1_1 IN P1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT2_0 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT2_1 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT2_2 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT2_3 IN P2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_0 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_1 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_2 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_3 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_4 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_5 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_6 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCT3_7 IN P3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 *---------------------------------------------------------------- servo zero
 * Cz sets the servo loop zero 1/(R Cz) against the pseudo-resistor
@@ -96,15 +98,5 @@ XMDN3A TL3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMDP3A TL3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMDN3B TH3 TL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMDP3B TH3 TL3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-*---------------------------------------------------------------- wire loads
-* estimates until the array is extracted; IN is shielded by the bottom plates
-CWIN  IN  VSS 40f
-CWOUT OUT VSS 60f
-CWP0  P0  VSS 4f
-CWP1  P1  VSS 6f
-CWP2  P2  VSS 10f
-CWP3  P3  VSS 18f
-CWSV  SERVO VSS 10f
 
 .ends pepcap_fbarray

@@ -33,6 +33,10 @@ LAYERS = {
     "met4":    (71, 20),
     "met4_pin": (71, 16),
     "met4_label": (71, 5),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+    "met5_pin": (72, 16),
+    "met5_label": (72, 5),
     "capm":    (89, 44),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
@@ -64,6 +68,96 @@ def pin(cell, metal, name, x0, y0, x1, y1):
     rect(cell, metal + "_pin", x0, y0, x1, y1)
     number, datatype = LAYERS[metal + "_label"]
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=datatype))
+
+
+# ---------------------------------------------------------------- contacts
+# Cut sizes and the pads around them follow the kit's minimum enclosures, with
+# each pad grown to its layer's minimum area.
+CUTS = {
+    # cut: (size, lower layer, lower pad, upper layer, upper pad)
+    "licon": (0.17, None, None, "li", (0.33, 0.17)),
+    "mcon":  (0.17, "li", (0.17, 0.33), "met1", (0.29, 0.29)),
+    "via":   (0.15, "met1", (0.32, 0.32), "met2", (0.32, 0.32)),
+    "via2":  (0.20, "met2", (0.37, 0.37), "met3", (0.49, 0.49)),
+    "via3":  (0.20, "met3", (0.49, 0.49), "met4", (0.49, 0.49)),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+STACK_CUT = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+
+def centred(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def cut(cell, name, x, y, pads=True):
+    """One contact cut centred at (x, y), with its pads."""
+    size, lower, lower_pad, upper, upper_pad = CUTS[name]
+    centred(cell, name, x, y, size, size)
+    if pads:
+        if lower:
+            centred(cell, lower, x, y, *lower_pad)
+        centred(cell, upper, x, y, *upper_pad)
+
+
+def stack(cell, x, y, bottom, top):
+    """Cuts and pads from metal bottom up to metal top at one point."""
+    for layer in STACK[STACK.index(bottom):STACK.index(top)]:
+        cut(cell, STACK_CUT[layer], x, y)
+
+
+def poly_contact(cell, x, y):
+    """Licon on a poly pad, li over it, and the nitride opening the kit asks for."""
+    rect(cell, "poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+    cut(cell, "licon", x, y)
+    centred(cell, "npc", x, y, 0.37, 0.37)
+
+
+def licon_column(cell, x, y0, y1):
+    """Licons up a diffusion strip from y0 to y1 with li over them; returns the li extent."""
+    count = max(1, int((y1 - y0 - 0.08 + 0.17) // 0.34))
+    span = count * 0.34 - 0.17
+    first = (y0 + y1) / 2 - span / 2
+    for index in range(count):
+        bottom = first + index * 0.34
+        rect(cell, "licon", x - 0.085, bottom, x + 0.085, bottom + 0.17)
+    rect(cell, "li", x - 0.085, first - 0.08, x + 0.085, first + span + 0.08)
+    return first - 0.08, first + span + 0.08
+
+
+# ---------------------------------------------------------------- transistors
+SOURCE_DRAIN = 0.29     # diffusion beyond the gate, as ad/as in the schematics
+
+
+def mos(cell, x, y, w, l, endcap=0.13):
+    """Single-finger MOS, gate's lower-left corner at (x, y), poly running up.
+
+    Draws diffusion, the gate and the contacted source and drain; implants,
+    wells and threshold layers are drawn by the caller over whole rows. Returns
+    the x centres of the source (left) and drain (right) li strips, and their
+    common y extent.
+    """
+    rect(cell, "diff", x - SOURCE_DRAIN, y, x + l + SOURCE_DRAIN, y + w)
+    rect(cell, "poly", x, y - endcap, x + l, y + w + endcap)
+    left = x - 0.055 - 0.085
+    right = x + l + 0.055 + 0.085
+    licon_column(cell, left, y, y + w)
+    extent = licon_column(cell, right, y, y + w)
+    return left, right, extent
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """Tap strip with stacked licons and mcons under a met1 rail of the same extent."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, "li", x0, y0, x1, y1)
+    rect(cell, "met1", x0, y0 - 0.03, x1, y1 + 0.03)
+    yc = (y0 + y1) / 2
+    count = int((x1 - x0 - 0.24 - 0.17) // 0.5) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.25
+    for index in range(count):
+        centred(cell, "licon", start + index * 0.5, yc, 0.17, 0.17)
+        centred(cell, "mcon", start + index * 0.5, yc, 0.17, 0.17)
 
 
 def write(cell, path):
