@@ -6,7 +6,7 @@
 *---------------------------------------------------------------- fixed units
 * 32 units; top plates on IN, bottom plates on OUT. A 2.6 um unit is 15.2 fF
 * in the kit's model, and the extraction adds 0.46 fF from the IN met4 over
-* each unit, so the drawn unit is 15.7 fF and code 7 stays near 6.0 dB.
+* each unit, so the drawn unit is 15.6 fF and code 7 stays near 6.0 dB.
 XCF0  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCF1  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCF2  IN OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6

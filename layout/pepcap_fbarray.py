@@ -285,8 +285,9 @@ def build():
         ends += [(p_line, f"P{bit}"), (out_line, "OUT")]
     draw_buses(top, ends)
 
-    y = 3 * PITCH_Y + UNIT / 2
-    kit.pin(top, "met4", "IN", SPINE[0], y - 0.25, SPINE[1], y + 0.25)
+    # IN pin wide enough for a via4 from the level above
+    x, y = sum(SPINE) / 2, CZ[1] + CZ[2] / 2
+    kit.pin(top, "met4", "IN", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
     return top
 
 
