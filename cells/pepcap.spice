@@ -25,7 +25,7 @@ xtop    VDD VSS MIC OUT servo vref vraw                   pepcap_top
 
 * ---------------------------------------------------------------- pseudo-resistor wells
 * n-well on SERVO, 3.4 um x 9.0 um, holding XRA, XRB and the tap
-DNW    VSS   SERVO  pepcap_ps2nw area=8.73 pj=12.12
+DNW    VSS   SERVO  pepcap_ps2nw area=11.56 pj=14.52
 * isolated p-well on VRAW, 3.5 um x 3.0 um, holding XSA, XSB and the tap
 DPW    VRAW  VDD    pepcap_pw2dn area=12.39 pj=14.63
 * deep n-well with its n-well ring on VDD, 6.5 um x 6.0 um

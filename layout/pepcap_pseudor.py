@@ -17,13 +17,10 @@ def box(cell, layer, cx, cy, width, height=None):
     rect(cell, layer, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
 
 
-def licon(cell, cx, cy, along="y"):
-    """Local contact with its li pad, 0.08 um past the cut along one axis."""
+def licon(cell, cx, cy):
+    """Local contact with its li pad, 0.08 um past the cut above and below."""
     box(cell, "licon", cx, cy, CONTACT)
-    if along == "y":
-        box(cell, "li", cx, cy, CONTACT, CONTACT + 0.16)
-    else:
-        box(cell, "li", cx, cy, CONTACT + 0.16, CONTACT)
+    box(cell, "li", cx, cy, CONTACT, CONTACT + 0.16)
 
 
 def mcon(cell, cx, cy, width=0.29):
@@ -32,27 +29,20 @@ def mcon(cell, cx, cy, width=0.29):
     box(cell, "met1", cx, cy, width, 0.29)
 
 
-def tap(cell, implant, cx, cy, label=None):
+def tap(cell, implant, cx, cy, label):
     box(cell, "tap", cx, cy, 0.41)
     box(cell, implant, cx, cy, 0.66)
     licon(cell, cx, cy)
     box(cell, "mcon", cx, cy, CONTACT)
-    if label:
-        pin(cell, "met1", label, cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
-    else:
-        box(cell, "met1", cx, cy, 0.29)
+    pin(cell, "met1", label, cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
 
 
 def paired(cell, cx, length, strip, below):
     """Two 0.42 um fingers on either side of one minimum source strip.
 
-    A closed gate ring is not legal in this kit: a transistor may not bend
-    (poly.11) and a straight one is at least 0.42 um wide (diff/tap.2), so
-    the ring cannot close over diffusion. The two gates share the strip
-    instead, and only its two 0.42 um edges face field. The gates join over
-    the strip, with their contact above it; the two drains join in li on the
-    side given by below (True puts that li under the device). Returns the
-    drain offset from cx.
+    A gate ring closed over diffusion would bend the transistor, which the
+    kit forbids (poly.11), so only the strip's two short ends face field.
+    The drains join in li under the device when below is true, else above.
     """
     width = 0.42
     offset = strip / 2 + length + 0.145
@@ -86,14 +76,13 @@ def paired(cell, cx, length, strip, below):
             rect(cell, "li", cx + sign * offset - HALF, -HALF - 0.08,
                  cx + sign * offset + HALF, gate_y + HALF)
         rect(cell, "li", cx - offset - HALF, gate_y - HALF, cx + offset + HALF, gate_y + HALF)
-    return offset
 
 
 def build():
     cell = gdstk.Cell("pepcap_pseudor")
 
     # ------------------------------------------------------------ pseudo-resistor well on B
-    # XRB at the left, XRA's cross to its right, the B tap beyond XRB.
+    # XRB at the left, XRA to its right, the B tap beyond XRB
     xrb_w = 2.0
     xrb_l = 0.15
     xrb_right = 0.29 + xrb_l + 0.29
@@ -104,7 +93,7 @@ def build():
     box(cell, "licon", 0.365, gate_y, CONTACT)
     box(cell, "npc", 0.365, gate_y, CONTACT + 0.2)
 
-    xra_strip, xra_length = 0.28, 0.4
+    xra_strip, xra_length = 0.28, 1.0
     xra_offset = xra_strip / 2 + xra_length + 0.145
     ax = xrb_right + 0.27 + xra_offset + 0.145
     paired(cell, ax, xra_length, xra_strip, below=False)
@@ -119,23 +108,23 @@ def build():
     rect(cell, "li", drain_x, -HALF, ax - xra_offset, HALF)
     mcon(cell, drain_x, gate_y, width=0.23)
 
-    # A island pin
+    # A strip pin
     pin(cell, "met1", "A", ax - 0.145, -0.145, ax + 0.145, 0.145)
 
     # XRB source and the n-well tap on B
     tap_x = -0.475
     box(cell, "licon", 0.145, 0.0, CONTACT)
     rect(cell, "li", tap_x - HALF - 0.08, -HALF, 0.145 + HALF + 0.08, HALF)
-    tap(cell, "nsdm", tap_x, 0.0, label="B")
+    tap(cell, "nsdm", tap_x, 0.0, "B")
     rect(cell, "nsdm", tap_x - 0.33, -0.33, -0.135, 0.33)
 
     nwell_right = ax + arm + 0.18
     rect(cell, "nwell", tap_x - 0.385, -xrb_w / 2 - 0.18, nwell_right, xrb_w / 2 + 0.18)
 
     # ------------------------------------------------------------ isolated p-well on W
-    # XSA's island lines up with XRA's. The hole of the VDD n-well ring is
-    # the p-well. The 5 V diffusion keeps 0.88 um from that ring (0.825 um
-    # to 1.8 V n-well, HVI 0.7 um from it and 0.18 um past the diffusion).
+    # The hole of the VDD n-well ring is the p-well. The 5 V diffusion keeps
+    # 0.88 um from that ring: 0.825 um to 1.8 V n-well, and HVI 0.7 um from
+    # the ring and 0.18 um past the diffusion.
     sa_strip, sa_length = 0.29, 0.5
     sa_offset = sa_strip / 2 + sa_length + 0.145
     sa_arm = sa_offset + 0.145
@@ -159,7 +148,7 @@ def build():
     rect(cell, "lvtn", sb_gate - 0.18, -xsb_w / 2 - 0.18, sb_gate + 0.33, xsb_w / 2 + 0.18)
     rect(cell, "nsdm", sx - sa_arm - 0.125, -0.335, xsb_right + 0.135, 0.335)
 
-    # MID from XSA's arm ring to XSB's drain
+    # MID from XSA's drains to XSB's
     sb_drain = xsb_left + 0.145
     sb_source = sb_gate + 0.15 + 0.145
     box(cell, "licon", sb_drain, 0.0, CONTACT)
@@ -172,7 +161,7 @@ def build():
 
     # W tap
     w_x = xsb_right + 0.27 + 0.205
-    tap(cell, "psdm", w_x, 0.0, label="W")
+    tap(cell, "psdm", w_x, 0.0, "W")
     hole_right = w_x + 0.205 + 0.13
 
     # deep n-well and its n-well ring on VDD
@@ -183,14 +172,14 @@ def build():
     rect(cell, "nwell", outer[0], top, outer[2], outer[3])
     rect(cell, "nwell", outer[0], bottom, hole_left, top)
     rect(cell, "nwell", hole_right, bottom, outer[2], top)
-    tap(cell, "nsdm", hole_right + 0.715, -0.8, label="VDD")
+    tap(cell, "nsdm", hole_right + 0.715, -0.8, "VDD")
 
     # ------------------------------------------------------------ substrate tap on VSS
-    tap(cell, "psdm", (nwell_right + outer[0]) / 2, 0.8, label="VSS")
+    tap(cell, "psdm", (nwell_right + outer[0]) / 2, 0.8, "VSS")
 
     # ------------------------------------------------------------ met1 between the wells
-    # A runs straight from island to island, MID above it and B below, so
-    # no route crosses another.
+    # A runs straight from strip to strip, MID above it and B below, so no
+    # route crosses another.
     rect(cell, "met1", ax, -0.07, sx, 0.07)
 
     mid_y = 1.60
