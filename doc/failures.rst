@@ -159,3 +159,42 @@ The start-up pull-up drew 135 nA once the core ran; gating it with VBN
 leaves about 25 nA. The first supply detector tripped at only 0.74 V at
 ff_hot; a stack of two weak lvt pfets against a small nfet copy raised it
 to 1.11 V to 1.46 V over the corners.
+
+17 Feedback units shifted by the IN wiring
+==========================================
+
+On the first extraction of the drawn array, code 7 read 5.56 dB at tt
+(codes bench), below the 5.7 dB limit. Magic counts met4 over a MIM as
+coupling to the bottom plate, although the top plate shields it, so a
+full-width met4 strip on IN added 0.79 fF to every unit. IN is now a
+0.4 um line over each row's vias, which leaves 0.46 fF per unit (14.7 fF
+from IN to OUT in all). The trim range was then off-centre at the cap
+corners (ideal codes -0.1 and 13.3), so the unit was shrunk from 2.63 um
+to 2.60 um, which puts them near 0.55 and 14.3 on the extraction.
+
+18 Enclosed gates in the pseudo-resistor
+========================================
+
+XRA and XSA were planned as gate rings closed around a minimum island on
+MIC, so that the island has no isolation edge. The kit's rules forbid a
+bent transistor (poly.11), and four straight gates around the island are
+either too narrow (diff/tap.2) or touch at the corners. Each device is now
+two fingers on either side of one source strip on MIC, so only the strip's
+two ends face field. The strip junctions are larger than the planned
+islands, and at ff and 85 C they give about 5.5 pS against about 1 pS, so
+the noise at 85 C rose from 8.5 uV to 12.5 uV to 13.8 uV (noise bench,
+ff_hot, extracted pseudo-resistor), still under 15 uV. With 0.42 um fingers
+at l = 0.4, XRA leaked four times more at ff and 85 C and the extracted servo
+margin fell to 37 degrees. XRA is now 1 um long, which gives 63 degrees.
+
+19 Junction noise from device names
+===================================
+
+The noise bench read the junction conductances on MIC from the
+pseudo-resistor's devices by name, and an extracted cell renames its
+devices, so the bench read nothing. It now places a replica of the
+pseudo-resistor cell, holds its ports at the channel's operating point,
+and takes 4 kT Re(Y) at 1 mHz, which counts the channel and every junction
+on MIC together. The gmin across the two junctions on MIC is taken off;
+what is left at -40 C is about -3e-18 S, which the measurement accepts
+down to -1e-16 S and refuses below.
