@@ -4,8 +4,9 @@
 CONFIG  ?= signoff/pepcap.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+BENCHES ?= headroom
 
-.PHONY: all test unit layout signoff sizing sim plots lock clean
+.PHONY: all test unit layout signoff sizing sim crossings plots lock clean
 
 # typical channel and its figures
 all:
@@ -39,6 +40,11 @@ sizing:
 # one bench at one corner: make sim BENCH=noise CORNER=ff_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# benches at the 32 crossings and the locked corners, two runs at a time:
+# make crossings BENCHES="headroom noise"
+crossings:
+	$(PYTHON) -m pepcap.crossings $(BENCHES)
 
 # datasheet plots from the last signoff run
 plots:

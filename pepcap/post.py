@@ -121,8 +121,22 @@ def startup(folder):
     return {"t_settle_ms": 1e3 * max(out_settled, vref_settled)}
 
 
+def stress(folder):
+    table = measure.read_table(os.path.join(folder, "stress.txt"), ["current", "node", "out", "vdd"])
+    current = table["current"]
+    rest = current == 0
+    injected = current != 0
+    if np.count_nonzero(rest) != 1 or not np.any(current > 0) or not np.any(current < 0):
+        raise MeasureError("stress.txt needs one run at zero current and at least one in each direction")
+    shift = table["node"][injected] - table["node"][rest][0]
+    out_mid = table["out"][injected] - table["vdd"][injected] / 2
+    return {"shift_mv": 1e3 * float(np.max(np.abs(shift))),
+            "out_mid_mv": 1e3 * float(out_mid[np.argmax(np.abs(out_mid))])}
+
+
 BENCHES = {function.__name__: function for function in
-           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup)}
+           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup,
+            stress)}
 
 
 def main(argv):

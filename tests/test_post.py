@@ -2,6 +2,7 @@
 # test_post.py    Bench figures from synthetic run folders
 # -----------------------------------------------------------------------------
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -87,3 +88,34 @@ def test_missing_run_file_exits_one(tmp_path, capsys):
 
 def test_unknown_bench_exits_two():
     assert post.main(["post", "nobench", "."]) == 2
+
+
+# ---------------------------------------------------------------- stress benches
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def stress_folder(tmp_path, case, reverse):
+    lines = (CASES / case).read_text().splitlines()
+    rows = lines[1:][::-1] if reverse else lines[1:]
+    (tmp_path / "stress.txt").write_text("\n".join([lines[0]] + rows) + "\n")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("case, shift_mv, out_mid_mv", [("stress_negative_worst.txt", 5.0, -20.0),
+                                                         ("stress_positive_worst.txt", 7.5, 36.0)])
+def test_stress_takes_the_worst_direction(tmp_path, case, shift_mv, out_mid_mv, reverse):
+    figures = post.stress(stress_folder(tmp_path, case, reverse))
+    assert figures["shift_mv"] == pytest.approx(shift_mv, abs=1e-6)
+    assert figures["out_mid_mv"] == pytest.approx(out_mid_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["stress_one_direction.txt", "stress_garbled.txt"])
+def test_stress_refuses_incomplete_runs(tmp_path, case):
+    with pytest.raises(MeasureError):
+        post.stress(stress_folder(tmp_path, case, False))
+
+
+def test_stress_needs_its_file(tmp_path):
+    with pytest.raises(MeasureError):
+        post.stress(str(tmp_path))

@@ -1,0 +1,25 @@
+Pepcap OTA bias node IBF under ten times its gate tunnelling estimate, code 7
+*------------------------------------------------------------------------------
+* stress_bias.sp    OTA bias node IBF with injected tunnelling current
+*------------------------------------------------------------------------------
+.param mic_pk=0 mic_ac=0 b0=1 b1=1 b2=1 b3=0
+.include benches/channel.inc
+.options gmin=1e-15
+
+* test current, ten times the 21 fA estimate in cells/pepcap_ota.spice
+istress 0 x1.xota.ibf dc 0
+
+.control
+set num_threads=1
+echo "current node out vdd" > stress.txt
+foreach current 0 210f -210f
+  alter istress dc = $current
+  op
+  let node = v(x1.xota.ibf)
+  let out = v(out)
+  let supply = v(vdd)
+  let injected = @istress[dc]
+  echo "$&injected $&node $&out $&supply" >> stress.txt
+end
+.endc
+.end
