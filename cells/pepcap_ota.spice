@@ -7,65 +7,68 @@
 * 0.4 uA per 4 um finger at tt keeps the output source's Vdsat near 0.11 V
 XREF   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 
-* ---------------------------------------------------------------- bounded filters
-* IBF and INPF each hold their voltage through a stack of subthreshold nfets
-* whose gate sits one replica Vgs above the stack's source. The replica
-* carries a defined fraction of IB, so the stack conducts Vt/I of a known
-* current at every corner rather than a junction's leakage.
+* ---------------------------------------------------------------- bias filters
+* Tail current noise moves TAIL, which reaches MIC through the pair's Cgs and
+* Cgb almost one to one, so IB is filtered before the tail and load gates.
+* VREF noise reaches the input with the noise gain, so VREF is filtered
+* before the pair's gate (INPF). Each filter resistor is a stack of
+* subthreshold nfets whose gate sits one replica Vgs above the stack's
+* source. The replica carries a defined share of IB, so a stack conducts
+* Vt/I of a known current at every corner instead of a junction's leakage:
+* 9 GOhm to 20 GOhm on IBF and 24 GOhm to 135 GOhm on INPF over tt, ss_cold
+* and ff_hot. Every junction on IBF and INPF faces its own source node at
+* zero bias, so leakage leaves each filtered node equal to its source.
 *
-* Gate tunnelling, hand estimate. The kit's pfet models carry gate-current
+* Gate tunnelling, hand estimate. The kit's pfets carry gate-current
 * parameters but switch them off (igcmod = 0). Switched on in a scratch run
-* of the channel at tt, ss_cold and ff_hot, they give at most 0.001 fA/um2 on
-* the tail (pfet_01v8, Vsg 0.7 V to 1.2 V) and 0.0004 fA/um2 on the pair
-* (pfet_01v8_lvt, Vsg near 0.5 V). Ten times those is taken as the estimate,
-* which is also the upper end of the 0.001 to 0.01 fA/um2 usually quoted for
-* holes through 4.2 nm of oxide near 1 V:
-*   IBF   0.01 fA/um2 x (1600 + 480) um2 of tail and load gate = 21 fA
-*   INPF  0.004 fA/um2 x 600 um2 of XIN1 gate                  = 2.4 fA
-* The stress benches inject ten times these, 210 fA and 24 fA, so the stacks
-* must stay below 48 GOhm and 420 GOhm at every corner.
+* of the channel at tt, ss_cold and ff_hot they give at most 0.001 fA/um2
+* on the tail and load (pfet_01v8, Vsg 0.7 V to 1.2 V) and 0.0004 fA/um2 on
+* the pair (pfet_01v8_lvt, Vsg near 0.5 V). The estimate is ten times that,
+* the upper end of the 0.001 to 0.01 fA/um2 commonly given for holes
+* through 4.2 nm of oxide near 1 V:
+*   IBF   0.01 fA/um2  x 2080 um2 (XTAIL 1600, XOUTP 480) = 21 fA
+*   INPF  0.004 fA/um2 x 600 um2 (XIN1)                  = 2.4 fA
+* The stress benches inject ten times these, 210 fA and 24 fA, so IBF must
+* stay below 48 GOhm and INPF below 420 GOhm. The stack units' own gates
+* (90 um2 at most, Vgs 0.1 V to 0.4 V) add less than 0.1 fA.
 
-* replica currents, IB mirrored down by series stacks of 0.42 um units
-XSB1    SB1   IB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSB2    SB2   IB   SB1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSB3    SB3   IB   SB2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSB4    VGB   IB   SB3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica currents, IB through four 0.42 um x 16 um units in series
+* (10 nA to 14 nA over the corners)
+XSB1   SB1   IB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB2   SB2   IB   SB1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB3   SB3   IB   SB2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB4   VGB   IB   SB3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-XSP1    SP1   IB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP2    SP2   IB   SP1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP3    SP3   IB   SP2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP4    VGP   IB   SP3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP1   SP1   IB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP2   SP2   IB   SP1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP3   SP3   IB   SP2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP4   VGP   IB   SP3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * IBF stack, isolated p-well on IB (deep n-well on VDD)
-XRB    VGB  VGB  IB   IB   sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29.00 as=29.58 pd=214.0 ps=216.9
-XFB1    FB1   VGB  IB    IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB2    FB2   VGB  FB1   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB3    FB3   VGB  FB2   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB4    FB4   VGB  FB3   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB5    FB5   VGB  FB4   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB6    FB6   VGB  FB5   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB7    FB7   VGB  FB6   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFB8    IBF   VGB  FB7   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB    VGB   VGB  IB    IB   sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29.00 as=29.58 pd=214.0 ps=216.9
+XFB1   FB1   VGB  IB    IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB2   FB2   VGB  FB1   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB3   FB3   VGB  FB2   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB4   FB4   VGB  FB3   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB5   FB5   VGB  FB4   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB6   IBF   VGB  FB5   IB   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPF stack, isolated p-well on INP
-XRP    VGP  VGP  INP  INP  sky130_fd_pr__nfet_01v8 w=800 l=1 nf=160 ad=116.00 as=116.58 pd=856.0 ps=858.9
-XFP1    FP1   VGP  INP   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP2    FP2   VGP  FP1   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP3    FP3   VGP  FP2   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP4    FP4   VGP  FP3   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP5    FP5   VGP  FP4   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP6    FP6   VGP  FP5   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP7    FP7   VGP  FP6   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP8    FP8   VGP  FP7   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP9    FP9   VGP  FP8   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP10   FP10  VGP  FP9   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP11   FP11  VGP  FP10  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP12   FP12  VGP  FP11  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP13   FP13  VGP  FP12  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP14   FP14  VGP  FP13  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP15   FP15  VGP  FP14  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP16   INPF  VGP  FP15  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
+* Four times the replica width and twice the units of the IBF stack give
+* about seven times its resistance.
+XRP    VGP   VGP  INP   INP  sky130_fd_pr__nfet_01v8 w=800 l=1 nf=160 ad=116.00 as=116.58 pd=856.0 ps=858.9
+XFP1   FP1   VGP  INP   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP2   FP2   VGP  FP1   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP3   FP3   VGP  FP2   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP4   FP4   VGP  FP3   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP5   FP5   VGP  FP4   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP6   FP6   VGP  FP5   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP7   FP7   VGP  FP6   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP8   FP8   VGP  FP7   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP9   FP9   VGP  FP8   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP10  FP10  VGP  FP9   INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP11  FP11  VGP  FP10  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP12  INPF  VGP  FP11  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * settle bypasses, in the same p-wells
 * A PMOS switch would not conduct with its source near 0.4 V at ss and -40 C.
@@ -90,7 +93,8 @@ XCP14  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP15  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP16  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* IBF capacitor to VDD, 8 units of 1.26 pF, so the tail's Vsg holds under supply ripple
+* IBF capacitor, 8 units of 1.26 pF to VDD, so the tail's Vsg holds under
+* supply ripple. MIM rather than pfet gate, which would tunnel.
 XCB01  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB02  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB03  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25

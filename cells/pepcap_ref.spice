@@ -1,10 +1,12 @@
 *------------------------------------------------------------------------------
-* pepcap_ref.spice    Mid-supply tap and filtered input reference
+* pepcap_ref.spice    Mid-supply and input reference taps
 *------------------------------------------------------------------------------
 .subckt pepcap_ref VDD VSS SETTLE VMID VREF VRAW
 
 * ---------------------------------------------------------------- string
-* 20 identical units of about 50 kOhm, VRAW on tap 6 and VMID on tap 10
+* 20 identical units of about 50 kOhm, VRAW on tap 7 and VMID on tap 10
+* VRAW at 0.35 VDD keeps the OTA's pair 95 mV over Vdsat at fs, 85 C and
+* 1.62 V, and its tail 220 mV over at sf, -40 C and 1.62 V.
 XR20  VDD   T19   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR19  T19   T18   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR18  T18   T17   VSS sky130_fd_pr__res_high_po w=0.5 l=77
@@ -17,9 +19,9 @@ XR12  T12   T11   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR11  T11   VMID  VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR10  VMID  T9    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR09  T9    T8    VSS sky130_fd_pr__res_high_po w=0.5 l=77
-XR08  T8    T7    VSS sky130_fd_pr__res_high_po w=0.5 l=77
-XR07  T7    VRAW  VSS sky130_fd_pr__res_high_po w=0.5 l=77
-XR06  VRAW  T5    VSS sky130_fd_pr__res_high_po w=0.5 l=77
+XR08  T8    VRAW  VSS sky130_fd_pr__res_high_po w=0.5 l=77
+XR07  VRAW  T6    VSS sky130_fd_pr__res_high_po w=0.5 l=77
+XR06  T6    T5    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR05  T5    T4    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR04  T4    T3    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR03  T3    T2    VSS sky130_fd_pr__res_high_po w=0.5 l=77
