@@ -17,6 +17,7 @@ from pepcap.measure import MeasureError
 
 SIGNAL_HZ = 1e3
 BAND_HZ = (20.0, 20e3)
+FILTER_TOLERANCE = 0.010
 
 
 def channel(folder):
@@ -134,9 +135,20 @@ def stress(folder):
             "out_mid_mv": 1e3 * float(out_mid[np.argmax(np.abs(out_mid))])}
 
 
+def startup_filters(folder):
+    table = measure.read_table(os.path.join(folder, "startup_filters.txt"),
+                               ["time", "v(out)", "v(vdd)", "v(x1.xota.inpf)", "v(x1.xota.ibf)"])
+    rest = measure.read_table(os.path.join(folder, "startup_filters_op.txt"), ["inpf_op", "ibf_op"])
+    time = table["time"]
+    settled = [measure.settle_time(time, table["v(out)"], table["v(vdd)"] / 2, 0.050),
+               measure.settle_time(time, table["v(x1.xota.inpf)"], rest["inpf_op"][0], FILTER_TOLERANCE),
+               measure.settle_time(time, table["v(x1.xota.ibf)"], rest["ibf_op"][0], FILTER_TOLERANCE)]
+    return {"t_settle_ms": 1e3 * max(settled)}
+
+
 BENCHES = {function.__name__: function for function in
            (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup,
-            stress)}
+            stress, startup_filters)}
 
 
 def main(argv):

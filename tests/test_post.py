@@ -119,3 +119,37 @@ def test_stress_refuses_incomplete_runs(tmp_path, case):
 def test_stress_needs_its_file(tmp_path):
     with pytest.raises(MeasureError):
         post.stress(str(tmp_path))
+
+
+# ---------------------------------------------------------------- filtered nodes at power-up
+def startup_filters_folder(tmp_path, taus):
+    time = np.arange(0, 8e-3, 2e-6)
+    vdd = np.full_like(time, 1.8)
+    out_tau, inpf_tau, ibf_tau = taus
+    write(tmp_path, "startup_filters.txt", {"time": time,
+                                            "v(out)": 0.9 - 0.9 * np.exp(-time / out_tau),
+                                            "v(vdd)": vdd,
+                                            "v(x1.xota.inpf)": 0.63 - 0.63 * np.exp(-time / inpf_tau),
+                                            "v(x1.xota.ibf)": 0.69 + 1.11 * np.exp(-time / ibf_tau)})
+    write(tmp_path, "startup_filters_op.txt", {"inpf_op": 0.63, "ibf_op": 0.69})
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-3, 0.5e-3, 0.2e-3), (0.5e-3, 0.1e-3, 0.2e-3), (0.1e-3, 0.2e-3, 0.5e-3)])
+def test_startup_filters_takes_the_latest_node(tmp_path, taus):
+    out_tau, inpf_tau, ibf_tau = taus
+    expected = max(out_tau * math.log(0.9 / 0.05), inpf_tau * math.log(0.63 / 0.010), ibf_tau * math.log(1.11 / 0.010))
+    figures = post.startup_filters(startup_filters_folder(tmp_path, taus))
+    assert figures["t_settle_ms"] == pytest.approx(1e3 * expected, rel=0.01)
+
+
+def test_startup_filters_refuses_a_garbled_operating_point(tmp_path):
+    folder = startup_filters_folder(tmp_path, (0.1e-3, 0.1e-3, 0.1e-3))
+    (tmp_path / "startup_filters_op.txt").write_text((CASES / "startup_filters_op_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.startup_filters(folder)
+
+
+def test_startup_filters_refuses_an_unsettled_node(tmp_path):
+    with pytest.raises(MeasureError):
+        post.startup_filters(startup_filters_folder(tmp_path, (0.1e-3, 5e-3, 0.1e-3)))
