@@ -108,6 +108,8 @@ XCB08  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XTAIL  TAIL IBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=400 l=4 nf=100 ad=58.00 as=59.16 pd=429.0 ps=437.6
 
 * input pair, wells on TAIL
+* 60 fingers each, drawn as two rows of fifteen ABBA groups with the second
+* row in BAAB order, so both devices share one centroid
 * python3 -m sizing --pair 300,2 --mirror 440,1,7800 checks these sizes
 * against one-finger tables matched to the drawn devices. Its model gives
 * 6.1 uV at the input for the OTA at tt and 27 C, within 5 % of .noise, and
@@ -118,6 +120,7 @@ XIN1   D1   INPF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=60 ad=43.50 
 XIN2   D2   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=60 ad=43.50 as=44.95 pd=317.4 ps=328.0
 
 * mirror load, lvt with 7.8 kOhm source degeneration
+* 88 fingers each, two rows of 22 ABBA groups as for the pair
 * The resistor's 4kT/R sets the mirror noise. lvt keeps the diode below 0.6 V
 * at ff, 85 C and 1.62 V, so the pair stays in saturation (same sizing run).
 XMIR1  D2   D2   S1   VSS  sky130_fd_pr__nfet_01v8_lvt w=440 l=1 nf=88 ad=63.80 as=65.25 pd=465.5 ps=476.1
@@ -144,4 +147,6 @@ XCC8   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 CW_INN INN  VSS  20f
 CW_D1  D1   VSS  10f
 CW_OUT OUT  VSS  20f
+CW_INF INPF VSS  20f
+CW_IBF IBF  VSS  20f
 .ends

@@ -95,12 +95,31 @@ def run(bench, corner, temp, vdd, schematic):
         raise CrossingError(f"{error}; signoff said: {result.stdout.strip()[-400:]}") from error
 
 
+def least_headroom(row):
+    """Device and margin of the smallest |Vds| - |Vdsat| in a headroom row."""
+    devices = {name[:-3]: value for name, value in row.items() if name.startswith("x") and name.endswith("_mv")}
+    if not devices:
+        raise CrossingError("the headroom row holds no device figure")
+    device = min(devices, key=devices.get)
+    return device, devices[device]
+
+
 def table(bench, results):
     names = sorted({name for row in results.values() for name in row})
+    incomplete = [corner for corner, row in results.items() if set(row) != set(names)]
+    if incomplete:
+        raise CrossingError(f"{bench}: figures missing at {', '.join(incomplete)}")
     width = max(len(corner) for corner in results)
-    lines = [f"{'corner':<{width}}  " + "  ".join(f"{name:>12}" for name in names)]
+    header = f"{'corner':<{width}}  " + "  ".join(f"{name:>12}" for name in names)
+    if bench == "headroom":
+        header += f"  {'least':>8}  {'mV':>8}"
+    lines = [header]
     for corner, row in results.items():
-        lines.append(f"{corner:<{width}}  " + "  ".join(f"{row.get(name, float('nan')):>12.4g}" for name in names))
+        line = f"{corner:<{width}}  " + "  ".join(f"{row[name]:>12.4g}" for name in names)
+        if bench == "headroom":
+            device, margin = least_headroom(row)
+            line += f"  {device:>8}  {margin:>8.1f}"
+        lines.append(line)
     return "\n".join([f"---------------------------------------------------------------- {bench}"] + lines)
 
 
@@ -127,7 +146,11 @@ def main(argv):
                 print(error, file=sys.stderr)
                 failed += 1
         if results:
-            print(table(bench, results))
+            try:
+                print(table(bench, results))
+            except CrossingError as error:
+                print(error, file=sys.stderr)
+                failed += 1
     return 1 if failed else 0
 
 

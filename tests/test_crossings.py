@@ -46,3 +46,15 @@ def test_figures_missing_fail():
     output = (CASES / "crossings_output.txt").read_text()
     with pytest.raises(crossings.CrossingError):
         crossings.figures("headroom", "ss_198_m40_low", output)
+
+
+def test_least_headroom_names_the_device():
+    row = {"xin1_mv": 131.9, "xin2_mv": 95.6, "xtail_mv": 651.5, "out_mid_mv": -80.0}
+    assert crossings.least_headroom(row) == ("xin2", 95.6)
+    assert crossings.least_headroom(dict(reversed(list(row.items())))) == ("xin2", 95.6)
+
+
+def test_table_refuses_a_corner_with_missing_figures():
+    results = {"tt": {"xin1_mv": 443.8, "xin2_mv": 436.7}, "fs_162_85_low": {"xin1_mv": 126.3}}
+    with pytest.raises(crossings.CrossingError):
+        crossings.table("headroom", results)
