@@ -25,6 +25,8 @@ WINDOW_S = 0.5e-3
 # far below a conductance whose noise would show at the input
 JUNCTION_ROUNDING_S = 1e-16
 
+FILTER_TOLERANCE = 0.010
+
 
 def channel(folder):
     table = measure.read_table(os.path.join(folder, "channel.txt"), ["time", "v(out)", "v(src)", "v(vdd)"])
@@ -145,8 +147,33 @@ def burst(folder):
             "out_mid_mv": 1e3 * (out_after - half_supply)}
 
 
+def stress(folder):
+    table = measure.read_table(os.path.join(folder, "stress.txt"), ["current", "node", "out", "vdd"])
+    current = table["current"]
+    rest = current == 0
+    injected = current != 0
+    if np.count_nonzero(rest) != 1 or not np.any(current > 0) or not np.any(current < 0):
+        raise MeasureError("stress.txt needs one run at zero current and at least one in each direction")
+    shift = table["node"][injected] - table["node"][rest][0]
+    out_mid = table["out"][injected] - table["vdd"][injected] / 2
+    return {"shift_mv": 1e3 * float(np.max(np.abs(shift))),
+            "out_mid_mv": 1e3 * float(out_mid[np.argmax(np.abs(out_mid))])}
+
+
+def startup_filters(folder):
+    table = measure.read_table(os.path.join(folder, "startup_filters.txt"),
+                               ["time", "v(out)", "v(vdd)", "v(x1.xota.inpf)", "v(x1.xota.ibf)"])
+    rest = measure.read_table(os.path.join(folder, "startup_filters_op.txt"), ["inpf_op", "ibf_op"])
+    time = table["time"]
+    settled = [measure.settle_time(time, table["v(out)"], table["v(vdd)"] / 2, 0.050),
+               measure.settle_time(time, table["v(x1.xota.inpf)"], rest["inpf_op"][0], FILTER_TOLERANCE),
+               measure.settle_time(time, table["v(x1.xota.ibf)"], rest["ibf_op"][0], FILTER_TOLERANCE)]
+    return {"t_settle_ms": 1e3 * max(settled)}
+
+
 BENCHES = {function.__name__: function for function in
-           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup, burst)}
+           (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup, burst,
+            stress, startup_filters)}
 
 
 def main(argv):
