@@ -13,9 +13,9 @@ cmic  SRC MIC 1.2p
 .control
 set num_threads=1
 tran 2u 21.5m 0 2u
-linearize v(out) v(vdd) v(x1.vref)
+linearize v(out) v(vdd) v(x1.xota.inpf)
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt v(out) v(vdd) v(x1.vref)
+wrdata burst.txt v(out) v(vdd) v(x1.xota.inpf)
 .endc
 .end

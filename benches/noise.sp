@@ -30,7 +30,7 @@ set num_threads=1
 op
 let a_op = v(mic)
 let b_op = v(x1.servo)
-let w_op = v(x1.vraw)
+let w_op = v(x1.vref)
 let s_op = v(x1.settle)
 alter vra dc = a_op
 alter vrb dc = b_op

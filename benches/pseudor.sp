@@ -15,12 +15,11 @@ va     A      0  dc {0.3*vdd} ac 1
 vb     B      0  dc {0.3*vdd} ac 0
 vw     W      0  dc {0.3*vdd}
 vset   SETTLE 0  dc 0
-vref   VREF   0  dc {0.3*vdd}
 vout   OUT    0  dc {0.5*vdd}
 
 xdut   VDD 0 A B W SETTLE          pepcap_pseudor
 * well junctions and route loads of the top level, as in the channel
-xtop   VDD 0 A OUT B VREF W        pepcap_top
+xtop   VDD 0 A OUT B W             pepcap_top
 
 .control
 set num_threads=1

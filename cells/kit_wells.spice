@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 * The kit's n-well diode is only a .model card in libs.tech/ngspice, and the
 * p-well and deep n-well diodes come as subcircuits whose tiny series
-* resistance put about 0.25 uA of false current into VRAW in ngspice. The
+* resistance put about 0.25 uA of false current into a well node in ngspice. The
 * three cards are repeated here under local names, with the kit's values and
 * rs = 0; the scale factors of 1 keep the nominal junction capacitance.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1

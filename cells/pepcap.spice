@@ -4,12 +4,12 @@
 .subckt pepcap MIC OUT T3 T2 T1 T0 HOLD VDD VSS
 
 xbias   VDD VSS HOLD ib_ota ib_servo settle               pepcap_bias
-xref    VDD VSS settle vmid vref vraw                     pepcap_ref
+xref    VDD VSS vmid vref                                 pepcap_ref
 xota    VDD VSS vref MIC OUT ib_ota settle                pepcap_ota
 xarray  VDD VSS MIC OUT servo T0 T1 T2 T3                 pepcap_fbarray
-xpseudo VDD VSS MIC servo vraw settle                     pepcap_pseudor
+xpseudo VDD VSS MIC servo vref settle                     pepcap_pseudor
 xservo  VDD VSS OUT vmid servo ib_servo settle            pepcap_servo
-xtop    VDD VSS MIC OUT servo vref vraw                   pepcap_top
+xtop    VDD VSS MIC OUT servo vref                        pepcap_top
 
 .ends pepcap
 
@@ -21,13 +21,13 @@ xtop    VDD VSS MIC OUT servo vref vraw                   pepcap_top
 * between blocks are not drawn yet, so their loads are estimates: sky130
 * met2 over field about 0.04 fF/um, met3 over a met2 shield 0.10 fF/um,
 * 0.5 um lines, and an open side facing another net 0.03 fF/um at 1 um.
-.subckt pepcap_top VDD VSS MIC OUT SERVO VREF VRAW
+.subckt pepcap_top VDD VSS MIC OUT SERVO VREF
 
 * ---------------------------------------------------------------- pseudo-resistor wells
 * n-well on SERVO, 4.90 um x 2.36 um, holding XRA, XRB and the tap
 DNW    VSS   SERVO  pepcap_ps2nw area=11.56 pj=14.52
-* isolated p-well on VRAW, 4.65 um x 2.665 um, holding XSA, XSB and the tap
-DPW    VRAW  VDD    pepcap_pw2dn area=12.39 pj=14.63
+* isolated p-well on VREF, 4.65 um x 2.665 um, holding XSA, XSB and the tap
+DPW    VREF  VDD    pepcap_pw2dn area=12.39 pj=14.63
 * deep n-well to the outer edge of its n-well ring on VDD, 7.51 um x 5.525 um
 DDN    VSS   VDD    pepcap_ps2dn area=41.49 pj=26.07
 
@@ -41,9 +41,8 @@ CRMICD MIC   VDD    0.2f
 CROUT  OUT   VSS    10f
 * SERVO: 120 um of met2 to the array's Cz plate and the pseudo-resistor well
 CRSRV  SERVO VSS    6f
-* VREF: 150 um of met2 from the filter to the OTA
-CRREF  VREF  VSS    7f
-* VRAW: 100 um of met1 to the pseudo-resistor's p-well
-CRRAW  VRAW  VSS    5f
+* VREF: 250 um of met2 from the string to the OTA's filter and the
+* pseudo-resistor's p-well
+CRREF  VREF  VSS    10f
 
 .ends pepcap_top

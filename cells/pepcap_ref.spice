@@ -1,11 +1,11 @@
 *------------------------------------------------------------------------------
 * pepcap_ref.spice    Mid-supply and input reference taps
 *------------------------------------------------------------------------------
-.subckt pepcap_ref VDD VSS SETTLE VMID VREF VRAW
+.subckt pepcap_ref VDD VSS VMID VREF
 
 * ---------------------------------------------------------------- string
-* 20 identical units of about 50 kOhm, VRAW on tap 7 and VMID on tap 10
-* VRAW at 0.35 VDD keeps the OTA's pair 95 mV over Vdsat at fs, 85 C and
+* 20 identical units of about 50 kOhm, VREF on tap 7 and VMID on tap 10.
+* VREF at 0.35 VDD keeps the OTA's pair 95 mV over Vdsat at fs, 85 C and
 * 1.62 V, and its tail 220 mV over at sf, -40 C and 1.62 V.
 XR20  VDD   T19   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR19  T19   T18   VSS sky130_fd_pr__res_high_po w=0.5 l=77
@@ -19,8 +19,8 @@ XR12  T12   T11   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR11  T11   VMID  VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR10  VMID  T9    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR09  T9    T8    VSS sky130_fd_pr__res_high_po w=0.5 l=77
-XR08  T8    VRAW  VSS sky130_fd_pr__res_high_po w=0.5 l=77
-XR07  VRAW  T6    VSS sky130_fd_pr__res_high_po w=0.5 l=77
+XR08  T8    VREF  VSS sky130_fd_pr__res_high_po w=0.5 l=77
+XR07  VREF  T6    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR06  T6    T5    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR05  T5    T4    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR04  T4    T3    VSS sky130_fd_pr__res_high_po w=0.5 l=77
@@ -28,15 +28,8 @@ XR03  T3    T2    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR02  T2    T1    VSS sky130_fd_pr__res_high_po w=0.5 l=77
 XR01  T1    VSS   VSS sky130_fd_pr__res_high_po w=0.5 l=77
 
-* ---------------------------------------------------------------- VREF
-* VREF is the string tap itself. Its filter sits in pepcap_ota, beside the
-* pair, where a defined bias current bounds the filter resistance; a
-* subcircuit can't join two ports, so a short stub carries the tap.
-XRV   VRAW  VREF  VSS sky130_fd_pr__res_high_po w=0.5 l=5
-
 * ---------------------------------------------------------------- wire loads
-CWREF  VREF  VSS 20f
 CWMID  VMID  VSS 20f
-CWRAW  VRAW  VSS 10f
+CWREF  VREF  VSS 10f
 
 .ends pepcap_ref

@@ -134,13 +134,13 @@ def startup(folder):
 
 
 def burst(folder):
-    """VREF and OUT 10 ms after a 10 ms overload burst, against VREF before it."""
-    table = measure.read_table(os.path.join(folder, "burst.txt"), ["time", "v(out)", "v(vdd)", "v(x1.vref)"])
+    """Filtered reference and OUT 10 ms after a 10 ms overload burst, against the reference before it."""
+    table = measure.read_table(os.path.join(folder, "burst.txt"), ["time", "v(out)", "v(vdd)", "v(x1.xota.inpf)"])
     time = table["time"]
     start, stop = BURST_S
     after = stop + RECOVERY_S
-    vref_before = measure.window_mean(time, table["v(x1.vref)"], start - WINDOW_S, start)
-    vref_after = measure.window_mean(time, table["v(x1.vref)"], after, after + WINDOW_S)
+    vref_before = measure.window_mean(time, table["v(x1.xota.inpf)"], start - WINDOW_S, start)
+    vref_after = measure.window_mean(time, table["v(x1.xota.inpf)"], after, after + WINDOW_S)
     out_after = measure.window_mean(time, table["v(out)"], after, after + WINDOW_S)
     half_supply = measure.window_mean(time, table["v(vdd)"], after, after + WINDOW_S) / 2
     return {"vref_shift_mv": 1e3 * (vref_after - vref_before),

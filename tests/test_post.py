@@ -113,7 +113,7 @@ def write_burst(folder, vref_before, vref_after, out_after, stop=21.5e-3):
     time = np.arange(0, stop + 1e-6, 2e-6)
     vref = np.where(time < 1.1e-3, vref_before, vref_after)
     out = np.where(time < 20.9e-3, 1.5, out_after)
-    write(folder, "burst.txt", {"time": time, "v(out)": out, "v(vdd)": np.full_like(time, 1.8), "v(x1.vref)": vref})
+    write(folder, "burst.txt", {"time": time, "v(out)": out, "v(vdd)": np.full_like(time, 1.8), "v(x1.xota.inpf)": vref})
 
 
 @pytest.mark.parametrize("before, after", [(0.540, 0.523), (0.523, 0.540)])
