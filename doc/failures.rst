@@ -198,3 +198,45 @@ and takes 4 kT Re(Y) at 1 mHz, which counts the channel and every junction
 on MIC together. The gmin across the two junctions on MIC is taken off;
 what is left at -40 C is about -3e-18 S, which the measurement accepts
 down to -1e-16 S and refuses below.
+
+20 Filtered bias held by tunnelling
+===================================
+
+The zero-biased pfet of note 4 holds IBF through 0.1 TOhm or more, and IBF
+carried about 4500 um2 of thin-oxide gate. With the kit's gate-current
+parameters switched on in a scratch run (the kit ships them off), IBF
+moved by +45 mV at tt and +170 mV at ss_cold. Each filter is now a stack of
+subthreshold nfets whose gate sits one replica Vgs above the stack's
+source, with the replica fed from IB, so the resistance is about Vt over a
+defined current (9 GOhm to 20 GOhm on IBF) at every corner. The pfet gate
+capacitors on IBF became MIM. The VREF filter moved into the OTA as INPF
+(24 GOhm to 135 GOhm, 20 pF), because only the OTA has a defined bias
+current to bound it.
+
+21 Long filter stacks and the operating point
+=============================================
+
+nfet_01v8 units of 0.42 um x 20 um gave a NaN operating point at ss and
+-40 C, so the stack units are 16 um long. The conductance of such narrow
+units changes less than twofold between l = 8 and l = 20, so the
+resistance is set by unit count and replica width, and checked by the
+stress benches. A 16-unit INPF stack or an 8-unit replica source broke the
+operating point at ff_hot (-40 C and 1.62 V, 27 C and 1.8 V), and ngspice
+fell back to a transient start with OUT at VDD. Stacks of 6 and 12 units
+with 4-unit sources converge at every corner and crossing. That margin is
+numerical, so any resize must rerun the corners and crossings.
+
+22 Supply rejection without the gate capacitors
+===============================================
+
+With the pfet gate capacitors on IBF removed, the tail's gate no longer
+followed VDD and psrr fell to 43.9 dB at tt (psrr bench). Eight MIM units
+of 1.26 pF from IBF to VDD brought it back to 48.0 dB.
+
+23 Pair headroom at fs, 85 C and 1.62 V
+=======================================
+
+With VREF at 0.30 VDD the pair kept only 14 mV of Vsd over Vdsat at that
+crossing (headroom bench, `make crossings`), and the noise read 12.4 uV. VREF
+is now tap 7 of the string (0.35 VDD), which keeps at least 96 mV on every
+pair, tail and mirror device over the 32 crossings and the three corners.

@@ -135,7 +135,7 @@ def main(argv):
 
     failed = 0
     for bench in options.benches:
-        with ThreadPoolExecutor(max_workers=max(1, min(options.jobs, 2))) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
             futures = {name: pool.submit(run, bench, name, temp, vdd, options.schematic)
                        for name, temp, vdd in conditions()}
         results = {}
