@@ -203,11 +203,11 @@ failure that led to it is described in doc/failures.rst.
        smaller gm keeps the crossover and lowers that noise.
      - rows noise, passband_low and servo_stability
 
-4 Open findings
-===============
+4 Open finding of the channel, now closed
+=========================================
 
-The following finding came out of the whole-channel work and is not fixed
-yet. It is listed in signoff/pending.
+The whole-channel work left one open finding, which is closed by the bias
+redesign of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -219,14 +219,184 @@ yet. It is listed in signoff/pending.
      - Fix
      - Covered by
    * - O1
-     - The OTA's filtered bias node IBF carries about 4500 um2 of 4.15 nm
+     - The OTA's filtered bias node IBF carried about 4500 um2 of 4.15 nm
        gate oxide behind at least 0.1 TOhm. The kit models no gate current.
-       A hand estimate of 4.5 fA to 45 fA of pMOS tunnelling into IBF lifts
-       it by about 0.35 V at -40 C in a filter-only run, which would cut the
-       tail current.
+       With the kit's gate-current parameters switched on in a scratch run,
+       IBF moved by +45 mV at tt and +170 mV at ss_cold.
      - serious
-     - Not yet. Thick-oxide tail and load devices remove the tunnelling but
-       cost about 20 dB of psrr through their output conductance. A
-       cascoded thick-oxide tail, or a bounded filter resistance of about
-       50 GOhm, remains to be designed.
-     - not yet; no bench can show gate current with the kit's models
+     - Closed as W1 (section 5).
+     - rows stress_bias and stress_out_bias
+
+5 Review of the whole channel
+=============================
+
+The landed channel was read netlist by netlist and run at its corners and
+at six crossings. Each finding below names its repair and the row, run or
+test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - IBF (tail and load gates) and VREF (the pair's gate) each sit on thin
+       gate oxide behind a TOhm-class pseudo-resistor, outside any loop. A
+       few fA of tunnelling, which the kit does not model, move them by
+       tenths of a volt at -40 C.
+     - serious
+     - Each filter resistor is a stack of subthreshold nfets biased by a
+       replica that carries 10 nA to 14 nA from IB, so it is bounded at
+       9 GOhm to 20 GOhm (IBF, 10 pF of MIM to VDD) and 24 GOhm to 135 GOhm
+       (INPF, the filtered reference at the pair's gate, 20 pF of MIM). The
+       VREF filter moved into pepcap_ota for that current. Tunnelling
+       estimate: 21 fA into IBF and 2.4 fA into INPF (ten times the kit's
+       own gate-current parameters, switched on in a scratch run).
+     - project rows stress_bias, stress_vref, stress_out_bias and
+       stress_out_vref (ten times the estimate injected either way, at
+       most 10 mV and OUT within 50 mV), startup_filters; rows noise and
+       psrr
+   * - W2
+     - A 10 ms, 1 kHz burst at 130 dB SPL (1.34 V peak, code 7) pumps the
+       filtered reference down. With the bounded filter INPF is still 9 mV
+       to 12.5 mV low 10 ms after the burst, and OUT up to 41 mV off
+       centre. The burst lies outside the specified input range. The pair
+       driven hard rectifies onto INPF through its gate capacitance, and
+       INPF recovers with the filter's time constant of 0.5 s to 2.7 s
+       instead of hours. The likely path is the pair's gate capacitance,
+       which changes with its operating region while the OTA is at its
+       limits and so leaves a net charge on INPF.
+     - minor
+     - Not mended yet; the mend waits until the whole specification is
+       built. Listed in signoff/pending.
+     - stretch rows burst_vref and burst_out (benches/burst.sp), printed,
+       gating nothing
+   * - W3
+     - The pair kept only 25 mV to 50 mV of Vsd over Vdsat at fs, 85 C,
+       1.62 V, and noise there rose to 12.4 uV.
+     - serious
+     - VREF at tap 7 of the string (0.35 VDD). Every pair, tail and mirror
+       device keeps at least 96 mV over Vdsat at the 32 crossings and the
+       three corners.
+     - headroom bench at every crossing (`make crossings`), table in
+       doc/crossings.rst
+   * - W4
+     - XRB, one of the two back-to-back devices, was pfet_01v8_lvt where
+       the specification names pfet_01v8.
+     - minor
+     - XRB is pfet_01v8 (w 2 um, l 0.15 um). pseudo, servo, leak, noise and
+       startup were run before and after at tt, ss_cold and ff_hot, and
+       every row held.
+     - rows pseudo_corner, servo_stability, leakage, noise_hot
+   * - W5
+     - The trim routine accepted a file whose gain rises with code (code 0
+       at 4.4 dB, code 15 at 7.7 dB) and returned code 8.
+     - minor
+     - The fit refuses a slope of 1/gain against code that is not
+       positive, naming swapped codes or a miswired array.
+     - tests/test_trim.py, test_gain_rising_with_code_fails
+   * - W6
+     - The routine's test inputs were written inline in the tests.
+     - minor
+     - Known-gain, reversed, cap-corner, unreachable, rising and garbled
+       measurement files are in tests/cases/ and read by the tests.
+     - tests/test_trim.py
+
+
+7 Review of the plan for drawing the core
+=========================================
+
+One fresh reviewer read the specification, the landed channel and the plan
+for the drawn core and the model. Each finding below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A circuit fault that patches only a schematic stops reaching the
+       benches once its block is drawn.
+     - serious
+     - Each circuit fault on a drawn block patches its layout script and
+       its schematic together and rebuilds the layout. The pair-well fault
+       still patches the schematic alone, because the OTA is not drawn.
+     - the [[fault]] entries (pair-well fault now, the trim-bit fault with
+       the model)
+   * - D2
+     - A stress row that reads the tail current through @m names reads
+       nothing on an extracted OTA.
+     - serious
+     - The stress rows judge the stressed node's own voltage and OUT's
+       centre, from labelled nets (x1.xota.ibf, x1.xota.inpf).
+     - rows stress_bias, stress_vref, stress_out_bias, stress_out_vref
+   * - D3
+     - The pseudo-resistor's well diodes are schematic elements that Magic
+       never extracts, so its LVS cannot match, and dropping them would
+       lose the well leakage.
+     - serious
+     - The three well diodes stand in pepcap_top (cells/pepcap.spice), on
+       the cell's ports, sized from the drawn wells.
+     - LVS of signoff/pepcap_pseudor.toml; rows leakage and pseudo_corner
+       on the extraction
+   * - D4
+     - Dropping the wire loads of drawn blocks leaves the routes between
+       blocks unmodelled; about 7 fF from MIC to VDD would cost the psrr
+       margin.
+     - serious
+     - pepcap_top carries the estimated route loads of MIC, OUT, SERVO and
+       VREF, MIC's coupling to VDD included, with the basis of each
+       estimate beside it.
+     - rows psrr and noise with pepcap_top in every bench
+   * - D5
+     - Bias redesign, headroom repair, OTA layout and every bench on the
+       extraction do not fit one step.
+     - minor
+     - First the repairs, the bias review, the array and the
+       pseudo-resistor drawn; then the OTA drawn; then the model and the
+       datasheet.
+     - signoff/pending lists the OTA's layout and the model
+
+8 Changes since the channel landed
+==================================
+
+The repairs and the drawn blocks changed the design in the ways listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Bounded subthreshold-stack filters on IBF and INPF, MIM filter
+       capacitors, the VREF filter moved into pepcap_ota
+     - W1: no bias node outside a loop may need a TOhm-class resistance.
+     - stress and startup_filters rows
+   * - pepcap_ref reduced to its string, VREF on tap 7 (0.35 VDD), its
+       SETTLE and VRAW ports removed; the pseudo-resistor's p-well on VREF
+     - W3 (pair headroom); the filter now sits in the OTA.
+     - headroom table in doc/crossings.rst; rows noise and psrr
+   * - XRA and XSA drawn as two fingers beside one source strip on MIC
+       instead of closed gate rings (deviation from the plan)
+     - The kit's rules forbid a bent transistor (poly.11). The strip
+       junctions are larger, so noise at 85 C rose from 8.5 uV to 12.8 uV
+       (limit 15 uV).
+     - row noise_hot on the extracted pseudo-resistor
+   * - XRA 1 um long instead of 0.4 um
+     - The narrower drawn fingers leaked four times more at ff and 85 C,
+       and the servo margin fell to 37 degrees.
+     - row servo_stability on the extraction (65 degrees at ff_hot)
+   * - Feedback unit 2.60 um instead of 2.63 um (review finding R4)
+     - The extracted IN wiring adds 0.46 fF to each unit and 14.7 fF from
+       IN to OUT, which moved the trim range off-centre.
+     - rows function_tt, trim, trim_span on the extracted array
