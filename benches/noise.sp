@@ -19,6 +19,19 @@ rjn   JN 0 1e30
 vjn   JN 0 dc 0
 fjn   0 MIC vjn 1
 
+* Thermal noise of the OTA's two filter stacks, which ngspice also gives
+* almost none at zero Vds. Each stack's resistance comes from its filtered
+* node's DC response to a test current, read on labelled nets, and a
+* resistor of that value makes 4 kT/R across the stack.
+rnb   NB 0 1e30
+vnb   NB 0 dc 0
+fnb   x1.ib_ota x1.xota.ibf vnb 1
+rnp   NP 0 1e30
+vnp   NP 0 dc 0
+fnp   x1.vref x1.xota.inpf vnp 1
+itb   0 x1.xota.ibf dc 0
+itp   0 x1.xota.inpf dc 0
+
 xrep  VDD 0 RA RB RW RS pepcap_pseudor
 vra   RA 0 dc 0 ac 0
 vrb   RB 0 dc 0
@@ -27,6 +40,25 @@ vrs   RS 0 dc 0
 
 .control
 set num_threads=1
+* each op is a plot of its own, so figures carry over as variables
+op
+let rest = v(x1.xota.ibf) - v(x1.ib_ota)
+set bias_rest = $&rest
+let rest = v(x1.xota.inpf) - v(x1.vref)
+set input_rest = $&rest
+alter itb dc = 100f
+op
+let r_bias = (v(x1.xota.ibf) - v(x1.ib_ota) - $bias_rest)/100f
+set r_bias_value = $&r_bias
+alter itb dc = 0
+alter itp dc = 100f
+op
+let r_input = (v(x1.xota.inpf) - v(x1.vref) - $input_rest)/100f
+set r_input_value = $&r_input
+alter itp dc = 0
+echo "r_bias r_input" > stacks.txt
+echo "$r_bias_value $r_input_value" >> stacks.txt
+
 op
 let a_op = v(mic)
 let b_op = v(x1.servo)
@@ -63,6 +95,8 @@ let transistors = onoise_spectrum
 wrdata noise_transistors.txt transistors
 
 alter rjn = $r_junctions_value
+alter rnb = $r_bias_value
+alter rnp = $r_input_value
 noise v(out) vmic dec 40 10 40k
 setplot previous
 let total = onoise_spectrum

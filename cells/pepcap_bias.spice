@@ -40,7 +40,9 @@ XPR   RST   Z   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1  ad=0.12 as=0.12 
 XNR   RST   Z   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- timer
-* about 8 nA from VBP into 10 pF of gate, 1.3 ms at tt
+* about 8 nA from VBP into 20 pF of gate, 2.6 ms at tt. At 1.62 V and -40 C
+* the rail boost needs about 0.9 ms to bring SERVO up to VREF, and half this
+* pulse ended before it did at ff, sf and fs.
 XPT1  T1    VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPT2  T2    VBP T1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPT3  T3    VBP T2  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,10 +51,12 @@ XPT5  T5    VBP T4  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 
 XPT6  T     VBP T5  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNT   T     RST VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 * HOLD from the chip's power-good keeps the timer at zero, so a supply ramp
-* slower than the pulse still gets its full 1 ms after VDD is up
+* slower than the pulse still gets its full length after VDD is up
 XNH   T     HOLD VSS VSS sky130_fd_pr__nfet_01v8    w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT1  VSS   T   VSS VSS sky130_fd_pr__nfet_01v8     w=30   l=20 ad=8.7  as=8.7  pd=60.6 ps=60.6
 XCT2  VSS   T   VSS VSS sky130_fd_pr__nfet_01v8     w=30   l=20 ad=8.7  as=8.7  pd=60.6 ps=60.6
+XCT3  VSS   T   VSS VSS sky130_fd_pr__nfet_01v8     w=30   l=20 ad=8.7  as=8.7  pd=60.6 ps=60.6
+XCT4  VSS   T   VSS VSS sky130_fd_pr__nfet_01v8     w=30   l=20 ad=8.7  as=8.7  pd=60.6 ps=60.6
 
 * ---------------------------------------------------------------- output chain
 * XPF latches T at VDD once the first inverter trips, so the slow ramp on T

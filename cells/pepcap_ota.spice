@@ -75,7 +75,8 @@ XFP12  INPF  VGP  FP11  INP  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12
 XSWF   IBF  SETTLE IB  IB   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSWP   INPF SETTLE INP INP  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* INPF filter capacitor, 16 units of 1.26 pF to VSS
+* INPF filter capacitor, 32 units of 1.26 pF to VSS. The stack's thermal
+* noise in band falls as 1/(R C^2), and R is least at 85 C.
 XCP01  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP02  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP03  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -92,8 +93,24 @@ XCP13  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP14  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP15  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP16  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP17  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP18  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP19  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP20  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP21  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP22  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP23  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP24  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP25  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP26  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP27  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP28  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP29  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP30  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP31  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP32  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* IBF capacitor, 8 units of 1.26 pF to VDD, so the tail's Vsg holds under
+* IBF capacitor, 16 units of 1.26 pF to VDD, so the tail's Vsg holds under
 * supply ripple. MIM rather than pfet gate, which would tunnel.
 XCB01  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB02  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -103,6 +120,14 @@ XCB05  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB06  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB07  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB08  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB09  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB10  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB11  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB12  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB13  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB14  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB15  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB16  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * tail, 25 x IB (40 uA at tt)
 XTAIL  TAIL IBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=400 l=4 nf=100 ad=58.00 as=59.16 pd=429.0 ps=437.6

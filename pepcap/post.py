@@ -115,7 +115,12 @@ def noise(folder):
     conductance = measure.read_table(os.path.join(folder, "junctions.txt"), ["g_mic"])["g_mic"][0]
     if conductance < -JUNCTION_ROUNDING_S:
         raise MeasureError(f"conductance at MIC is {conductance} S, negative")
-    figures = {"g_mic_fs": 1e15 * conductance}
+    stacks = measure.read_table(os.path.join(folder, "stacks.txt"), ["r_bias", "r_input"])
+    if min(stacks["r_bias"][0], stacks["r_input"][0]) <= 0:
+        raise MeasureError("a filter stack's resistance is not positive")
+    figures = {"g_mic_fs": 1e15 * conductance,
+               "r_bias_gohm": 1e-9 * stacks["r_bias"][0],
+               "r_input_gohm": 1e-9 * stacks["r_input"][0]}
     for label, name, column in (("vn_transistors_uv", "noise_transistors.txt", "transistors"),
                                 ("vn_uv", "noise_total.txt", "total")):
         table = measure.read_table(os.path.join(folder, name), ["frequency", column])

@@ -71,9 +71,10 @@ def test_codes_must_be_in_order(tmp_path):
         post.codes(str(tmp_path))
 
 
-def write_noise(folder, conductance):
+def write_noise(folder, conductance, stacks=(13e9, 40e9)):
     frequency = np.logspace(1, math.log10(40e3), 200)
     write(folder, "noise_gain.txt", {"gain": 2.0})
+    write(folder, "stacks.txt", {"r_bias": stacks[0], "r_input": stacks[1]})
     write(folder, "junctions.txt", {"g_mic": conductance})
     write(folder, "noise_transistors.txt", {"frequency": frequency, "transistors": np.full_like(frequency, 2e-8)})
     write(folder, "noise_total.txt", {"frequency": frequency, "total": np.full_like(frequency, 4e-8)})
@@ -85,6 +86,15 @@ def test_noise_refers_output_to_input(tmp_path):
     assert figures["vn_transistors_uv"] == pytest.approx(1e-2 * math.sqrt(19980), rel=1e-3)
     assert figures["vn_uv"] == pytest.approx(2e-2 * math.sqrt(19980), rel=1e-3)
     assert figures["g_mic_fs"] == pytest.approx(3.5)
+    assert figures["r_bias_gohm"] == pytest.approx(13.0)
+    assert figures["r_input_gohm"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("stacks", [(-13e9, 40e9), (13e9, 0.0)])
+def test_noise_refuses_a_stack_that_is_not_positive(tmp_path, stacks):
+    write_noise(tmp_path, 3.5e-15, stacks)
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path))
 
 
 def test_noise_refuses_negative_conductance(tmp_path):
