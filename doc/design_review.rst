@@ -307,6 +307,65 @@ test that now covers it.
      - tests/test_trim.py
 
 
+6 Review of the bias redesign
+=============================
+
+The bounded filters of W1 change the architecture, so one fresh reviewer,
+who saw only the specification and the new bias (pepcap_ota's filter
+section, pepcap_ref and the stress and start-up benches), worked cases
+through them. The reviewer's runs were on the schematic of the OTA with the
+extracted array and pseudo-resistor, at tt, ss, ff, sf and fs, -40, 27 and
+85 C, 1.62 and 1.98 V, and with up to 20 mismatch samples. The findings and
+their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ngspice gives the zero-Vds subthreshold channels of the two filter
+       stacks almost no thermal noise, so the noise bench left out 4 kT/R
+       of 13 GOhm to 29 GOhm at 85 C. Added by hand, it raised the noise at
+       fs, 85 C, 1.62 V, passives high from 13.8 uV to 14.5 uV, and one of
+       12 mismatch samples reached 14.97 uV against 15 uV.
+     - serious
+     - The noise bench measures each stack's resistance on its labelled
+       filtered node with a 100 fA test current and adds 4 kT/R across the
+       stack. Both filter capacitors were doubled (INPF 40 pF, IBF 20 pF),
+       which divides the stacks' in-band noise power by four.
+     - rows noise, noise_hot and noise_stretch (figures r_bias_gohm and
+       r_input_gohm printed with each run); noise at every crossing in
+       doc/crossings.rst
+   * - B2
+     - The noise rows run only at the locked corners, and fs at 85 C reads
+       about 0.8 uV more than ff_hot.
+     - minor
+     - The locked corners cannot change. The noise bench runs at all 32
+       crossings outside CI, and the worst hot crossing is listed in
+       signoff/pending while its margin is under 2 uV.
+     - doc/crossings.rst; signoff/pending (noise_hot_margin)
+
+The cases below were worked and did not fail. Stack resistance over 30
+operating points: 5.8 GOhm to 23.9 GOhm on IBF and 23.8 GOhm to 163 GOhm on
+INPF, shifts under ten times the tunnelling estimate at most 5.0 mV and
+3.9 mV, OUT within 9.6 mV of VDD/2. Mismatch, 20 samples at tt: stress
+shifts 3.0 mV to 4.6 mV. Replica headroom at fs, -40 C, 1.62 V: at least
+0.69 V; at sf and 85 C the INPF replica is 58 mV from saturation, which
+the simulated resistance already includes. DC error of the filtered nodes
+at most 1 uV. The step on IBF and INPF when SETTLE falls is about 15 uV.
+Overload bursts of 10 ms at tt move INPF by 0.001 mV (212 mV, 1 kHz),
+0.13 mV (212 mV, 20 kHz), 0.25 mV (424 mV) and -1.6 mV (670 mV); only the
+130 dB SPL burst misses, on the stretch row burst_vref. A hand estimate of
+hole tunnelling through 4.1 nm to 4.2 nm of oxide supports 0.01 fA/um2 as
+an upper value. MIM leakage is not modelled by the kit, and would need about
+0.005 fA/um2 at 0.6 V to move INPF by 10 mV; no kit figure was found either
+way, so it is not counted as a finding.
+
 7 Review of the plan for drawing the core
 =========================================
 

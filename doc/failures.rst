@@ -240,3 +240,22 @@ With VREF at 0.30 VDD the pair kept only 14 mV of Vsd over Vdsat at that
 crossing (headroom bench, `make crossings`), and the noise read 12.4 uV. VREF
 is now tap 7 of the string (0.35 VDD), which keeps at least 96 mV on every
 pair, tail and mirror device over the 32 crossings and the three corners.
+
+24 Settle pulse too short at -40 C and 1.62 V
+=============================================
+
+With VREF raised to 0.35 VDD, the rail boost needed about 0.9 ms to bring
+SERVO up to VREF at 1.62 V and -40 C, and at ff, sf and fs the settle pulse
+ended first (startup bench, crossings ff_162_m40, sf_162_m40_low,
+fs_162_m40). MIC was then frozen below its trip point and OUT stayed at the
+upper rail for the whole 8 ms record. The timer capacitor was doubled, so
+the pulse is about 2.6 ms at tt.
+
+25 Filter stacks without noise
+==============================
+
+The subthreshold filter stacks sit at zero Vds, where ngspice gives the
+channel almost no thermal noise, so the noise bench left out their
+4 kT/R. At ff and 85 C each stack added about 3 uV in quadrature once it
+was counted. The bench now adds it from each stack's measured resistance,
+and both filter capacitors were doubled.
