@@ -262,14 +262,14 @@ test that now covers it.
        psrr
    * - W2
      - A 10 ms, 1 kHz burst at 130 dB SPL (1.34 V peak, code 7) pumps the
-       filtered reference down. With the bounded filter INPF is still 9 mV
-       to 12.5 mV low 10 ms after the burst, and OUT up to 41 mV off
-       centre. The burst lies outside the specified input range. The pair
-       driven hard rectifies onto INPF through its gate capacitance, and
-       INPF recovers with the filter's time constant of 0.5 s to 2.7 s
-       instead of hours. The likely path is the pair's gate capacitance,
-       which changes with its operating region while the OTA is at its
-       limits and so leaves a net charge on INPF.
+       filtered reference down. With the bounded filter and 40 pF, INPF is
+       still 4.9 mV to 6.9 mV low 10 ms after the burst, and OUT up to
+       52 mV off centre (burst bench, signoff run, tt, ss_cold and ff_hot).
+       The burst lies outside the specified input range. INPF recovers
+       with the filter's time constant of 1 s to 5 s instead of hours. The
+       likely path is the pair's gate capacitance, which changes with its
+       operating region while the OTA is at its limits and so leaves a net
+       charge on INPF.
      - minor
      - Not mended yet; the mend waits until the whole specification is
        built. Listed in signoff/pending.

@@ -4,7 +4,8 @@
 """Writes doc/plots/*.png from the run folders of `signoff run`.
 
 Usage: python3 doc/plots.py [SPEC_FOLDER]   (default build/signoff/pepcap/spec)
-Every plot is of schematic figures, and its title says so.
+Every plot comes from the run of the extracted feedback array and
+pseudo-resistor with the other blocks as schematics, and its title says so.
 """
 import os
 import sys
@@ -25,7 +26,7 @@ OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "plots")
 def label(axes, xlabel, ylabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title + ", signoff run, schematic")
+    axes.set_title(title + "\nsignoff run: array and pseudo-resistor extracted, other blocks schematic", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
 
@@ -46,7 +47,7 @@ def noise(spec):
     gain = measure.read_table(os.path.join(folder, "noise_gain.txt"), ["gain"])["gain"][0]
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for name, column, legend in (("noise_transistors.txt", "transistors", "transistors (.noise)"),
-                                 ("noise_total.txt", "total", "with junction and channel shot noise")):
+                                 ("noise_total.txt", "total", "with junction, channel and filter-stack noise")):
         table = measure.read_table(os.path.join(folder, name), ["frequency", column])
         axes.loglog(table["frequency"], 1e9 * table[column] / gain, label=legend)
     axes.axvspan(20, 20e3, color="0.9", zorder=0)
@@ -61,7 +62,7 @@ def startup(spec):
                                    ["time", "v(out)", "v(x1.vref)"])
         line, = axes.plot(1e3 * table["time"], table["v(out)"], label=f"OUT {corner}")
         axes.plot(1e3 * table["time"], table["v(x1.vref)"], color=line.get_color(), linestyle="--")
-    axes.set_xlim(0, 3)
+    axes.set_xlim(0, 4)
     label(axes, "time (ms)", "voltage (V)", "Power-up, OUT and VREF (dashed)")
     return figure
 
