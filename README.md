@@ -8,7 +8,10 @@ sized against the microphone, feedback and parasitic capacitance for minimum
 white plus 1/f noise. A cap_mim_m3_1 feedback array with a 4-bit trim sets
 the gain to Cmic/Cf, about 6 dB, and drives a 2 pF ADC sampling load. A
 back-to-back pfet_01v8 pseudo-resistor, driven by a slow servo integrator,
-holds OUT at mid-supply.
+holds OUT at mid-supply. The OTA's tail and load bias (IBF) and its
+reference input (INPF, from VREF at 0.35 VDD) are filtered by stacks of
+subthreshold nfets whose resistance a replica current bounds to tens of
+GOhm, so no bias node outside a loop depends on a leakage-set resistance.
 
 ```
            Cmic 1.2p (outside)      +-- Cf: 32 Cu + 1/2/4/8 Cu trim, Cz 0.3p (pepcap_fbarray) --+
@@ -17,8 +20,8 @@ holds OUT at mid-supply.
                                +--[pepcap_pseudor]--- SERVO <--[pepcap_servo]<-- OUT, VMID    |
                                |   (bypass on SETTLE)                                         |
                                +--(-)[pepcap_ota]---------------------------------------------+--- OUT (2 pF)
-                          VREF --(+)
-   [pepcap_ref] VMID = VDD/2, VREF filtered, VRAW      [pepcap_bias] beta multiplier, start-up, SETTLE, HOLD
+                  VREF --[filter]--(+)   IB --[filter]-- tail, load
+   [pepcap_ref] VMID = VDD/2, VREF = 0.35 VDD      [pepcap_bias] beta multiplier, start-up, SETTLE, HOLD
 ```
 
 ## 1 Pins
@@ -35,60 +38,83 @@ The macro's pins are listed in the following table.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pepcap.toml`, which simulates every block as its schematic (with junction areas and estimated wire loads) at the three corners of the following table; no block is drawn or extracted yet. tt is 1.8 V and 27 C, ss_cold is 1.62 V, -40 C with resistors and capacitors high, and ff_hot is 1.98 V, 85 C with both low. A row with several supplies or temperatures gives its worst value at each corner, and a row with mismatch gives its worst of 10 samples at tt.
+The figures below come from `signoff run signoff/pepcap.toml` at the three corners of the following table. The feedback array and the pseudo-resistor are simulated from their extracted layout (capacitance only), and the OTA, bias, reference and servo from their schematics with junction areas and estimated wire loads; the routes between blocks carry estimated loads (pepcap_top in cells/pepcap.spice). tt is 1.8 V and 27 C, ss_cold is 1.62 V, -40 C with resistors and capacitors high, and ff_hot is 1.98 V, 85 C with both low. A row with several supplies or temperatures gives its worst value at each corner, and a row with mismatch gives its worst of 10 samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, gain at 1 kHz, code 7 (dB) | 5.7 to 6.3 at tt | 5.99 | | |
-| function, same run (dB) | 4.0 to 8.0 | 5.99 | 4.46 | 7.61 |
-| output_centre, OUT less VDD/2 (mV) | -50 to 50 | 2.1 (mismatch 4.6) | 0.9 | 3.6 |
-| noise, 20 Hz to 20 kHz at -40 and 27 C (uV rms) | 10 | 6.35 | 6.74 | 6.04 |
-| noise_hot, at 85 C (uV rms) | 15 | 8.37 | 8.53 | 8.49 |
-| noise_stretch, at 27 C (uV rms) | 7 (stretch) | 6.32 | 6.74 | 5.99 |
-| thd, 212 mV peak, code 0 (%) | 1 (stretch 0.3) | 0.016 | 0.014 | 0.032 |
-| passband_low (Hz) | at most 15 | 5.3 | 4.2 | 6.2 |
-| passband_high (kHz) | at least 40 | 667 | 644 | 699 |
-| phase_margin, OTA loop at code 15 (deg) | at least 55 | 91.6 | 91.6 | 90.9 |
-| servo_stability, code 15 (deg) | at least 45 | 90.9 | 91.0 | 84.5 |
-| startup, from all nodes at zero (ms) | at most 10 | 0.70 | 0.93 | 0.46 |
-| psrr at 1 kHz, input-referred (dB) | at least 40 | 48.9 (mismatch 48.7) | 48.5 | 48.1 |
-| supply_current (uA) | 75 at tt | 58.2 | | |
-| leakage onto MIC (fA) | -99 to 99 | 0.003 | 0.000 | 0.000 |
-| pseudo_corner (Hz) | at most 2 | 0.0002 | 0.0001 | 0.057 |
-| trim, error after trim, code held over -40 and 85 C, 1.62 and 1.98 V (dB) | -0.2 to 0.2 | -0.007 (mismatch -0.010) | -0.085 | -0.012 |
+| function_tt, gain at 1 kHz, code 7 (dB) | 5.7 to 6.3 at tt | 5.92 | | |
+| function, same run (dB) | 4.0 to 8.0 | 5.92 | 4.42 | 7.50 |
+| output_centre, OUT less VDD/2 (mV) | -50 to 50 | 4.7 (mismatch 7.2) | 4.2 | 6.3 |
+| noise, 20 Hz to 20 kHz at -40 and 27 C (uV rms) | 10 | 6.58 | 6.87 | 6.47 |
+| noise_hot, at 85 C (uV rms) | 15 | 12.69 | 12.69 | 13.03 |
+| noise_stretch, at 27 C (uV rms) | 7 (stretch) | 6.56 | 6.87 | 6.46 |
+| thd, 212 mV peak, code 0 (%) | 1 (stretch 0.3) | 0.018 | 0.015 | 0.073 |
+| passband_low (Hz) | at most 15 | 5.2 | 4.2 | 4.8 |
+| passband_high (kHz) | at least 40 | 685 | 652 | 735 |
+| phase_margin, OTA loop at code 15 (deg) | at least 55 | 91.6 | 91.4 | 90.9 |
+| servo_stability, code 15 (deg) | at least 45 | 90.8 | 91.0 | 65.2 |
+| startup, from all nodes at zero (ms) | at most 10 | 0.88 | 1.25 | 0.53 |
+| psrr at 1 kHz, input-referred (dB) | at least 40 | 47.5 (mismatch 46.8) | 46.2 | 46.0 |
+| supply_current (uA) | 75 at tt | 57.8 | | |
+| leakage onto MIC (fA) | -99 to 99 | -0.001 | 0.000 | -0.001 |
+| pseudo_corner (Hz) | at most 2 | 0.0008 | 0.0001 | 0.27 |
+| trim, error after trim, code held over -40 and 85 C, 1.62 and 1.98 V (dB) | -0.2 to 0.2 | -0.079 (mismatch -0.083) | -0.122 | 0.060 |
 | trim_span (dB) | at least 1.5 | 1.62 | 1.62 | 1.62 |
 | trim_step (dB) | at most 0.3 | 0.268 | 0.268 | 0.268 |
 | model, Verilog-A against transistors (dB) | -0.2 to 0.2 | not built | | |
-| startup_slow_ramp, 20 ms ramp with HOLD (ms) | at most 30 | 20.06 | 20.09 | 20.04 |
-| thd_low_supply, at 1.62 V (%) | 1 | 0.012 | 0.014 | 0.088 |
+| startup_slow_ramp, 20 ms ramp with HOLD (ms) | at most 30 | 20.07 | 20.11 | 20.05 |
+| thd_low_supply, at 1.62 V (%) | 1 | 0.013 | 0.015 | 0.088 |
+| stress_bias, IBF shift under 210 fA either way (mV) | at most 10 | 4.19 | 2.15 | 2.79 |
+| stress_vref, INPF shift under 24 fA either way (mV) | at most 10 | 3.25 | 1.66 | 0.59 |
+| stress_out_bias, stress_out_vref, OUT less VDD/2 under stress (mV) | -50 to 50 | 4.5 | 4.1 | 6.1 |
+| startup_filters, IBF and INPF within 10 mV (ms) | at most 10 | 0.88 | 1.25 | 0.53 |
+| burst_vref, INPF 10 ms after a 130 dB SPL burst (mV) | -5 to 5 (stretch) | -6.9 | -4.9 | -5.2 |
+| burst_out, OUT 10 ms after the burst (mV) | -50 to 50 (stretch) | 52.1 | -12.3 | 16.0 |
 
-The last two rows are the project's own, kept from the start-up review and the fast, hot, low-supply crossing. Before trim the gain at code 7 is 5.99 dB at tt (5.99 dB to 6.00 dB over 10 mismatch samples), 4.46 dB at ss_cold and 7.61 dB at ff_hot, where the routine chooses codes 7, 1 and 15. The noise figures are output noise divided by the 1 kHz gain, with the shot noise of the junctions and the pseudo-resistor channel on MIC added by hand because ngspice gives them none. Open items are listed in signoff/pending, which CI prints.
+The rows from startup_slow_ramp down are the project's own. The stress rows inject ten times the hand estimate of gate tunnelling into each filtered node (21 fA into IBF and 2.4 fA into INPF, from the kit's own gate-current parameters, which the kit ships switched off). The burst rows lie above the specified input range and gate nothing. Before trim the gain at code 7 is 5.92 dB at tt (5.92 dB to 5.93 dB over 10 mismatch samples), 4.42 dB at ss_cold and 7.50 dB at ff_hot, where the routine chooses codes 7, 1 and 14. The noise figures are output noise divided by the 1 kHz gain. ngspice gives the junctions and the zero-Vds channels no noise, so the noise bench adds 4 kT Re(Y) of the pseudo-resistor cell at MIC, taken from a replica at the channel's operating point, and 4 kT/R of each filter stack, with R measured on its filtered node. Open items are listed in signoff/pending, which CI prints.
+
+Each block's shortest bench and the noise bench were also run once at the 32 crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every row held there, and the results are in doc/crossings.rst. The worst noise at 85 C is 13.99 uV at fs, 1.62 V, passives high.
 
 The passband, the input-referred noise density and the power-up of the same run are plotted in doc/plots (passband.png, noise.png, startup.png), which `make plots` (doc/plots.py) writes from the run's bench data.
 
-## 3 Use
+## 3 Layout
+
+The feedback array and the pseudo-resistor are drawn by short gdstk scripts (layout/), and each has its own configuration of kind analog in signoff/. The OTA is not drawn yet. The drawn blocks are listed in the following table, with the results of `signoff run` on their configurations.
+
+| Block | Area (um2) | DRC, LVS, extraction | Own row | Figure |
+|---|---|---|---|---|
+| pepcap_fbarray | 3159 | pass | fbarray_span, C(code 15)/C(code 0), 1.45 to 1.49 | 1.469 at every corner |
+| pepcap_pseudor | 91 | pass | pseudor_conductance at most 40 pS; pseudor_settle at least 1 uS | 4.5 pS at ff_hot; 50 uS to 104 uS |
+
+The array holds 47 units of 2.60 um (32 fixed and 1, 2, 4 and 8 trim units in common centroid, two spare units on VSS) inside a ring of 40 dummy units, with Cz beside it and the bit switches and drivers below. IN runs on narrow met4 lines over the top plates, and the extraction gives IN 7.1 fF to VSS and 14.7 fF to OUT beyond the units. The pseudo-resistor's devices on MIC are two fingers beside one source strip each, because the kit's rules forbid the planned closed gate rings. Its three well junctions stand in pepcap_top, sized from the drawn wells, because Magic extracts none. `make layout` writes the GDS into build/gds, and `make layout-png` draws doc/plots/pepcap_fbarray.png and doc/plots/pepcap_pseudor.png from it (layout/png.py).
+
+![pepcap_fbarray](doc/plots/pepcap_fbarray.png)
+![pepcap_pseudor](doc/plots/pepcap_pseudor.png)
+
+## 4 Use
 
 Two commands do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
 | `make` | simulates the typical channel (`signoff sim signoff/pepcap.toml channel --corner tt`) and prints its figures |
-| `make test` | what CI runs: the unit tests (`python3 -m pytest -q tests`), then `signoff run signoff/pepcap.toml`, then prints signoff/pending |
+| `make test` | what CI runs: the unit tests (`python3 -m pytest -q tests`), `make layout`, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table).
+Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make crossings BENCHES="headroom noise"` (benches at the 32 crossings), `make layout-png`, `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table).
 
-The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45 and Python 3 with numpy, scipy and pytest are required too; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone, unit tests, `signoff run` with its planted fault) took 178 s of wall time on an 8-core machine; a 2-core machine should take roughly three times as long.
+The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone: unit tests, layout, the three sign-off configurations and the planted fault) took CI_TIME s of wall time on an 8-core machine; a 2-core machine should take roughly three times as long.
 
-## 4 Repository
+## 5 Repository
 
 The repository is laid out as in the following table.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; pepcap.spice is the top |
+| cells/ | one hand-written SPICE subcircuit a block; pepcap.spice is the top, with the top-level well junctions and route loads |
 | benches/ | ngspice decks, one a bench, with their shared fixtures |
-| pepcap/ | bench measurements (post.py, measure.py) and the production trim routine (trim.py) |
+| layout/ | gdstk scripts of the drawn blocks, the layer table and the layout picture script |
+| pepcap/ | bench measurements (post.py, measure.py), the production trim routine (trim.py) and the crossing runner (crossings.py) |
 | sizing/ | gm/ID, capacitance and noise tables from ngspice sweeps, and the input-pair optimisation |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| tests/ | unit tests of the measurements, the trim routine and the sizing core |
-| doc/ | design review table and design failure notes |
+| signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
+| tests/ | unit tests of the measurements, the trim routine, the crossing runner and the sizing core; cases/ holds their input files, faults/ the planted fault |
+| doc/ | design review table, design failure notes, crossing runs and plots |
