@@ -259,3 +259,15 @@ channel almost no thermal noise, so the noise bench left out their
 4 kT/R. At ff and 85 C each stack added about 3 uV in quadrature once it
 was counted. The bench now adds it from each stack's measured resistance,
 and both filter capacitors were doubled.
+
+26 First drawing errors
+=======================
+
+The first GDS of the drawn blocks failed Magic's rules in three places. The
+array's n-well was as wide as its n-tap strip (diff/tap.10), so it now
+extends 0.3 um past each end. The pseudo-resistor's 0.23 um met1 pads broke
+the mcon end enclosure, so they are 0.29 um tall, and a poly contact sat
+closer than 0.235 um to p+ diffusion (licon.9 with psdm.5a). The
+pseudo-resistor's own bench first read the supply from the AC plot and so
+set SETTLE to 0 V in its settle step; it now takes the supply from the
+operating point.
