@@ -251,8 +251,8 @@ test that now covers it.
      - serious
      - Each filter resistor is a stack of subthreshold nfets biased by a
        replica that carries 10 nA to 14 nA from IB, so it is bounded at
-       9 GOhm to 20 GOhm (IBF, 10 pF of MIM to VDD) and 24 GOhm to 135 GOhm
-       (INPF, the filtered reference at the pair's gate, 20 pF of MIM). The
+       9 GOhm to 20 GOhm (IBF, 20 pF of MIM to VDD) and 24 GOhm to 135 GOhm
+       (INPF, the filtered reference at the pair's gate, 40 pF of MIM). The
        VREF filter moved into pepcap_ota for that current. Tunnelling
        estimate: 21 fA into IBF and 2.4 fA into INPF (ten times the kit's
        own gate-current parameters, switched on in a scratch run).
