@@ -24,7 +24,7 @@ WINDOW_S = 0.5e-3
 # What is left of the gmin across the junctions at -40 C (about -3e-18 S),
 # far below a conductance whose noise would show at the input
 JUNCTION_ROUNDING_S = 1e-16
-
+# settle band of the OTA's filtered nodes IBF and INPF (V)
 FILTER_TOLERANCE = 0.010
 
 
