@@ -145,6 +145,35 @@ def mos(cell, x, y, w, l, endcap=0.13):
     return left, right, extent
 
 
+def fingers(cell, x, y, w, l, count, endcap=0.13):
+    """Row of gates on one diffusion, every strip between them contacted in li.
+
+    The first gate's lower-left corner is at (x, y), poly running up. Returns
+    the x centres of the count + 1 strips, left to right, the gates' left
+    edges and the strips' common li y extent.
+    """
+    pitch = l + SOURCE_DRAIN
+    rect(cell, "diff", x - SOURCE_DRAIN, y, x + count * pitch, y + w)
+    gates = [x + index * pitch for index in range(count)]
+    for gate in gates:
+        rect(cell, "poly", gate, y - endcap, gate + l, y + w + endcap)
+    strips = [x - SOURCE_DRAIN / 2 + index * pitch for index in range(count + 1)]
+    for strip in strips:
+        extent = licon_column(cell, strip, y, y + w)
+    return strips, gates, extent
+
+
+def mcon_column(cell, x, y0, y1):
+    """Mcons up an li strip from y0 to y1 under a 0.23 um met1 line."""
+    count = max(1, int((y1 - y0 - 0.12 + 0.19) // 0.36))
+    span = count * 0.36 - 0.19
+    first = (y0 + y1) / 2 - span / 2
+    for index in range(count):
+        bottom = first + index * 0.36
+        rect(cell, "mcon", x - 0.085, bottom, x + 0.085, bottom + 0.17)
+    rect(cell, "met1", x - 0.115, first - 0.06, x + 0.115, first + span + 0.06)
+
+
 def tap(cell, kind, x0, y0, x1, y1):
     """Tap strip with stacked licons and mcons under a met1 rail of the same extent."""
     implant = "psdm" if kind == "p" else "nsdm"
