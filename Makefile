@@ -19,7 +19,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks, GDS in build/gds
-DRAWN   := pepcap_fbarray pepcap_pseudor
+DRAWN   := pepcap_fbarray pepcap_pseudor pepcap_ota
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py

@@ -2,8 +2,9 @@ Pepcap OTA headroom of the pair, tail and mirror devices, code 7
 *------------------------------------------------------------------------------
 * headroom.sp    |Vds| over |Vdsat| of the OTA's pair, tail and mirror
 *------------------------------------------------------------------------------
-* Device figures by @m name, so run on the schematic only (--schematic once
-* the OTA is drawn). The crossing run reads it, CI does not.
+* Device figures by @m name, so the crossing run simulates this bench on the
+* schematic, whose operating point the capacitance-only extraction keeps.
+* CI does not run it.
 .param mic_pk=0 mic_ac=0 b0=1 b1=1 b2=1 b3=0
 .include benches/channel.inc
 .options gmin=1e-15

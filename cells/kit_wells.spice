@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* kit_wells.spice    Well-diode models for the pseudo-resistor wells
+* kit_wells.spice    Well-diode models for the drawn wells
 *------------------------------------------------------------------------------
 * The kit's n-well diode is only a .model card in libs.tech/ngspice, and the
 * p-well and deep n-well diodes come as subcircuits whose tiny series

@@ -5,11 +5,12 @@
 
 xbias   VDD VSS HOLD ib_ota ib_servo settle               pepcap_bias
 xref    VDD VSS vmid vref                                 pepcap_ref
-xota    VDD VSS vref MIC OUT ib_ota settle                pepcap_ota
+xota    VDD VSS vref MIC OUT ib_ota settle tail         pepcap_ota
 xarray  VDD VSS MIC OUT servo T0 T1 T2 T3                 pepcap_fbarray
 xpseudo VDD VSS MIC servo vref settle                     pepcap_pseudor
 xservo  VDD VSS OUT vmid servo ib_servo settle            pepcap_servo
 xtop    VDD VSS MIC OUT servo vref                        pepcap_top
+xwells  VDD VSS vref ib_ota tail                      pepcap_ota_wells
 
 .ends pepcap
 
@@ -46,3 +47,29 @@ CRSRV  SERVO VSS    6f
 CRREF  VREF  VSS    10f
 
 .ends pepcap_top
+
+*------------------------------------------------------------------------------
+* Well junctions of the drawn OTA
+*------------------------------------------------------------------------------
+* The pair's n-well sits on TAIL, and the two filter stacks sit in isolated
+* p-wells on IB and INP over a deep n-well on VDD. Magic extracts none of these
+* junctions as diodes, so they stand here, on the OTA's ports, sized from the
+* drawn wells. The extraction already holds about a third of each p-well's
+* junction capacitance as wiring capacitance to VDD, so the diodes count that
+* part twice, on nodes that are driven.
+.subckt pepcap_ota_wells VDD VSS INP IB TAIL
+
+* ---------------------------------------------------------------- pair n-well on TAIL
+* 145.38 um x 17.31 um, holding both rows of the pair and its tap ring
+DTW    VSS   TAIL   pepcap_ps2nw area=2516.5 pj=325.4
+
+* ---------------------------------------------------------------- filter p-wells
+* two holes in one n-well ring on VDD over one deep n-well
+* p-well on IB, 72.10 um x 7.33 um
+DIBW   IB    VDD    pepcap_pw2dn area=528.49 pj=158.86
+* p-well on INP, 72.10 um x 25.17 um
+DINW   INP   VDD    pepcap_pw2dn area=1814.76 pj=194.54
+* deep n-well to the outer edge of its ring, 74.96 um x 37.36 um
+DFDN   VSS   VDD    pepcap_ps2dn area=2800.51 pj=224.64
+
+.ends pepcap_ota_wells

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * pepcap_ota.spice  Two-stage Miller OTA with lvt PMOS input pair
 * ------------------------------------------------------------------------------
-.subckt pepcap_ota VDD VSS INP INN OUT IB SETTLE
+.subckt pepcap_ota VDD VSS INP INN OUT IB SETTLE TAIL
 
 * bias reference, IB_OTA (1.6 uA at tt)
 * 0.4 uA per 4 um finger at tt keeps the output source's Vdsat near 0.11 V
@@ -110,8 +110,12 @@ XCP30  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP31  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP32  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* IBF capacitor, 16 units of 1.26 pF to VDD, so the tail's Vsg holds under
-* supply ripple. MIM rather than pfet gate, which would tunnel.
+* IBF capacitor, 48 units of 1.26 pF to VDD, so the tail's Vsg holds under
+* supply ripple. MIM rather than pfet gate, which would tunnel. The drawn
+* IBF also sees about 0.1 pF of ground-referenced metal (the tail's drains,
+* VSS, OUT) besides the tail's own gate-drain capacitance, and that divider
+* against 20 pF cost 8 dB of supply rejection in the extraction. At 60 pF
+* psrr holds 40 dB at every crossing without mismatch.
 XCB01  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB02  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB03  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -128,13 +132,46 @@ XCB13  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB14  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB15  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB16  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB17  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB18  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB19  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB20  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB21  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB22  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB23  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB24  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB25  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB26  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB27  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB28  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB29  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB30  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB31  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB32  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB33  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB34  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB35  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB36  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB37  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB38  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB39  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB40  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB41  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB42  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB43  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB44  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB45  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB46  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB47  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB48  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * tail, 25 x IB (40 uA at tt)
 XTAIL  TAIL IBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=400 l=4 nf=100 ad=58.00 as=59.16 pd=429.0 ps=437.6
 
 * input pair, wells on TAIL
-* 60 fingers each, drawn as two rows of fifteen ABBA groups with the second
-* row in BAAB order, so both devices share one centroid
+* 60 fingers each, drawn as two rows of finger pairs around shared drains,
+* ABBA order in the first row and BAAB in the second, so both devices share
+* one centroid, with a dummy at each end
 * python3 -m sizing --pair 300,2 --mirror 440,1,7800 checks these sizes
 * against one-finger tables matched to the drawn devices. Its model gives
 * 6.1 uV at the input for the OTA at tt and 27 C, within 5 % of .noise, and
@@ -145,7 +182,8 @@ XIN1   D1   INPF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=60 ad=43.50 
 XIN2   D2   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=60 ad=43.50 as=44.95 pd=317.4 ps=328.0
 
 * mirror load, lvt with 7.8 kOhm source degeneration
-* 88 fingers each, two rows of 22 ABBA groups as for the pair
+* 88 fingers each, two rows of 22 ABBA finger-pair groups as for the pair,
+* the diffusion broken wherever an S1 unit meets an S2 unit
 * The resistor's 4kT/R sets the mirror noise. lvt keeps the diode below 0.6 V
 * at ff, 85 C and 1.62 V, so the pair stays in saturation (same sizing run).
 XMIR1  D2   D2   S1   VSS  sky130_fd_pr__nfet_01v8_lvt w=440 l=1 nf=88 ad=63.80 as=65.25 pd=465.5 ps=476.1
@@ -168,10 +206,4 @@ XCC6   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC7   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC8   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* wire loads
-CW_INN INN  VSS  20f
-CW_D1  D1   VSS  10f
-CW_OUT OUT  VSS  20f
-CW_INF INPF VSS  20f
-CW_IBF IBF  VSS  20f
 .ends

@@ -459,3 +459,23 @@ the following table.
      - The extracted IN wiring adds 0.46 fF to each unit and 14.7 fF from
        IN to OUT, which moved the trim range off-centre.
      - rows function_tt, trim, trim_span on the extracted array
+   * - pepcap_ota drawn (layout/pepcap_ota.py) and simulated from its
+       extraction in every bench; its estimated wire loads removed
+     - Noise, phase margin and psrr depend most on the OTA's parasitics.
+     - every row of signoff/pepcap.toml; row ota_ugf and the lvs fault in
+       signoff/pepcap_ota.toml
+   * - IBF capacitor raised to 60 pF (48 MIM units), the tail's and
+       XOUTP's gate bars moved beside the n-taps
+     - The drawn IBF carried about 0.14 pF to TAIL, VSS and OUT, and psrr
+       fell to 38.3 dB at ff_hot (failure note 28).
+     - row psrr on the extracted OTA
+   * - Port TAIL added to pepcap_ota, with the pair's n-well, the two
+       filter p-wells and their deep n-well as diodes in pepcap_ota_wells
+     - Magic extracts no well junction, and the pair's n-well sits on TAIL,
+       which was not a port.
+     - every bench through cells/pepcap.spice
+   * - The pair's well tap joined to TAIL by a jumper at the top level of
+       the OTA drawing
+     - The planted pair-well fault re-routes that jumper to VDD, so the
+       fault reaches the layout as well as the schematic.
+     - fault pair_well_vdd against row psrr

@@ -271,3 +271,44 @@ closer than 0.235 um to p+ diffusion (licon.9 with psdm.5a). The
 pseudo-resistor's own bench first read the supply from the AC plot and so
 set SETTLE to 0 V in its settle step; it now takes the supply from the
 operating point.
+
+27 OTA drawing errors
+=====================
+
+The first GDS of the OTA's blocks failed Magic's and KLayout's rules in
+these places, each mended in layout/pepcap_ota.py:
+
+- The mirror's right end dummy sat 0.29 um past its n+ implant, so Magic read
+  it as p-diffusion. Its origin was moved inside the implant.
+- The TAIL met1 plane over the pair is wider than 3 um, so it needs 0.28 um
+  to other metal (met1.3b), and the 0.82 um holes for the drain contacts left
+  too little between the two sides of each hole (met1.3a). The holes are now
+  0.86 um.
+- The resistors' p+ implant came within 0.38 um of the p+ of the VSS taps
+  (psdm.1), in the core and at Rz. The core's implant margin was cut to
+  0.3 um and Rz was raised by 0.3 um.
+- Licons of the tap rings and of the tap columns that cross a tap rail came
+  closer than licon.2 allows. The columns now stop 0.6 um short of the rails.
+- The mcons in Rz's heads lacked their met1 enclosure. They now follow the
+  kit's own resistor cell, six mcons over each 2 um head.
+
+The pair's INN and INPF gate buses could not both leave at one end of the
+array. Row 1's drains now leave on the right and row 2's on the left, and
+INPF passes under the right-hand drain trunks as a 5.6 um li jumper beneath
+a TAIL met1 plate.
+
+28 Supply rejection lost in the extracted OTA
+=============================================
+
+With the OTA simulated from its extraction, psrr fell from 48.7 dB to 38.3 dB
+at ff_hot (psrr bench, both runs with the extracted array and
+pseudo-resistor). Removing the extraction's capacitors net by net showed the
+cause on IBF. The tail's and XOUTP's gate bars ran under their own drain
+rails, so IBF carried 84 fF to TAIL, 30 fF to VSS and 27 fF to OUT. Against
+the 20 pF to VDD that divider left 6.7 mV of IBF ripple per volt of supply,
+the tail current followed it, and TAIL's ripple reached MIC through the
+pair's gate capacitance. The gate bars were moved beside the n-taps, which
+took IBF to TAIL down to 58 fF and gave 39.6 dB. At 40 pF (32 units) psrr
+read 43.0 dB at ff_hot but 38.9 dB at the crossing fs, 1.62 V, 85 C,
+passives low, so the capacitor is now 60 pF (48 units): 45.0 dB at ff_hot
+(signoff run) and 40.7 dB at that crossing.

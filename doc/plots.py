@@ -4,7 +4,7 @@
 """Writes doc/plots/*.png from the run folders of `signoff run`.
 
 Usage: python3 doc/plots.py [SPEC_FOLDER]   (default build/signoff/pepcap/spec)
-Every plot comes from the run of the extracted feedback array and
+Every plot comes from the run of the extracted OTA, feedback array and
 pseudo-resistor with the other blocks as schematics, and its title says so.
 """
 import os
@@ -26,7 +26,7 @@ OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "plots")
 def label(axes, xlabel, ylabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title + "\nsignoff run: array and pseudo-resistor extracted, other blocks schematic", fontsize=9)
+    axes.set_title(title + "\nsignoff run: OTA, array and pseudo-resistor extracted, other blocks schematic", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
 

@@ -112,16 +112,27 @@ def poly_contact(cell, x, y):
     centred(cell, "npc", x, y, 0.37, 0.37)
 
 
-def licon_column(cell, x, y0, y1):
-    """Licons up a diffusion strip from y0 to y1 with li over them; returns the li extent."""
-    count = max(1, int((y1 - y0 - 0.08 + 0.17) // 0.34))
-    span = count * 0.34 - 0.17
+def contact_column(cell, cut_layer, metal, x, y0, y1, spacing, margin, half, end):
+    """Cuts up a strip from y0 to y1 under one metal line; returns the line's y extent."""
+    pitch = 0.17 + spacing
+    count = max(1, int((y1 - y0 - 2 * margin + spacing) // pitch))
+    span = count * pitch - spacing
     first = (y0 + y1) / 2 - span / 2
     for index in range(count):
-        bottom = first + index * 0.34
-        rect(cell, "licon", x - 0.085, bottom, x + 0.085, bottom + 0.17)
-    rect(cell, "li", x - 0.085, first - 0.08, x + 0.085, first + span + 0.08)
-    return first - 0.08, first + span + 0.08
+        bottom = first + index * pitch
+        rect(cell, cut_layer, x - 0.085, bottom, x + 0.085, bottom + 0.17)
+    rect(cell, metal, x - half, first - end, x + half, first + span + end)
+    return first - end, first + span + end
+
+
+def licon_column(cell, x, y0, y1):
+    """Licons up a diffusion strip from y0 to y1 with li over them."""
+    return contact_column(cell, "licon", "li", x, y0, y1, 0.17, 0.04, 0.085, 0.08)
+
+
+def mcon_column(cell, x, y0, y1):
+    """Mcons up an li strip from y0 to y1 under a 0.23 um met1 line."""
+    return contact_column(cell, "mcon", "met1", x, y0, y1, 0.19, 0.06, 0.115, 0.06)
 
 
 # ---------------------------------------------------------------- transistors
@@ -161,17 +172,6 @@ def fingers(cell, x, y, w, l, count, endcap=0.13):
     for strip in strips:
         extent = licon_column(cell, strip, y, y + w)
     return strips, gates, extent
-
-
-def mcon_column(cell, x, y0, y1):
-    """Mcons up an li strip from y0 to y1 under a 0.23 um met1 line."""
-    count = max(1, int((y1 - y0 - 0.12 + 0.19) // 0.36))
-    span = count * 0.36 - 0.19
-    first = (y0 + y1) / 2 - span / 2
-    for index in range(count):
-        bottom = first + index * 0.36
-        rect(cell, "mcon", x - 0.085, bottom, x + 0.085, bottom + 0.17)
-    rect(cell, "met1", x - 0.115, first - 0.06, x + 0.115, first + span + 0.06)
 
 
 def tap(cell, kind, x0, y0, x1, y1):

@@ -26,6 +26,10 @@ SUPPLIES = [1.62, 1.98]
 TEMPERATURES = [-40, 85]
 PASSIVES = ["high", "low"]
 OWN_BENCHES = {"headroom": "benches/headroom.sp"}
+# headroom reads device figures by @m name, which only the schematic keeps.
+# The extraction adds capacitance only, so its operating point differs only
+# through the drawn junction areas.
+SCHEMATIC_BENCHES = {"headroom"}
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[\d.]+(?:e[-+]?\d+)?)")
 
 
@@ -86,7 +90,7 @@ def run(bench, corner, temp, vdd, schematic):
     command = ["signoff", "sim", "-j", "1", "--out", os.path.join(RUNS, f"{bench}.{corner}"),
                "--samples", "0", "--corner", corner, CONFIG, bench]
     command += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
-    if schematic:
+    if schematic or bench in SCHEMATIC_BENCHES:
         command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
     try:
