@@ -110,12 +110,12 @@ XCP30  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP31  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP32  INPF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* IBF capacitor, 48 units of 1.26 pF to VDD, so the tail's Vsg holds under
+* IBF capacitor, 64 units of 1.26 pF to VDD, so the tail's Vsg holds under
 * supply ripple. MIM rather than pfet gate, which would tunnel. The drawn
-* IBF also sees about 0.1 pF of ground-referenced metal (the tail's drains,
+* IBF also sees about 0.13 pF of ground-referenced metal (the tail's drains,
 * VSS, OUT) besides the tail's own gate-drain capacitance, and that divider
-* against 20 pF cost 8 dB of supply rejection in the extraction. At 60 pF
-* psrr holds 40 dB at every crossing without mismatch.
+* against 20 pF cost 8 dB of supply rejection in the extraction. 80 pF
+* keeps psrr above 40 dB with mismatch at the crossing of least headroom.
 XCB01  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB02  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB03  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -164,6 +164,22 @@ XCB45  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB46  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB47  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB48  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB49  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB50  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB51  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB52  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB53  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB54  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB55  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB56  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB57  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB58  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB59  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB60  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB61  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB62  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB63  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB64  IBF  VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * tail, 25 x IB (40 uA at tt)
 XTAIL  TAIL IBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=400 l=4 nf=100 ad=58.00 as=59.16 pd=429.0 ps=437.6

@@ -6,9 +6,12 @@ Each block's shortest bench, and the noise bench, was run once at every
 crossing that the specification's ranges allow: process ss, ff, sf and fs,
 each at 1.62 V and 1.98 V, at -40 C and 85 C, with resistors and capacitors
 high and with them low (32 crossings), and at the three locked corners.
-The feedback array and the pseudo-resistor were simulated from their
-extraction and every other block from its schematic, with the estimated
-top-level route loads. These runs are outside CI.
+The OTA, the feedback array and the pseudo-resistor were simulated from
+their extraction and every other block from its schematic, with the
+estimated top-level route loads. The headroom bench reads device figures
+by name, which only the schematic keeps, so it ran on the schematic OTA;
+the extraction adds capacitance only and leaves the operating point as the
+schematic's but for the drawn junction areas. These runs are outside CI.
 
 1 Summary
 =========
@@ -28,7 +31,7 @@ Every run met its row.
      - Row limit
    * - loop (pepcap_ota)
      - phase margin
-     - 89.1 deg
+     - 87.5 deg
      - sf, 1.62 V, -40 C, low
      - at least 55 deg
    * - headroom (pepcap_ota)
@@ -38,72 +41,83 @@ Every run met its row.
      - at least 75 mV (project)
    * - stress_bias (pepcap_ota)
      - IBF shift, OUT centre
-     - 4.19 mV, 10.5 mV
+     - 4.19 mV, 10.3 mV
      - tt, fs 1.62 V 85 C high
      - 10 mV, 50 mV
    * - stress_vref (pepcap_ota)
      - INPF shift, OUT centre
-     - 3.25 mV, 10.6 mV
+     - 3.25 mV, 10.3 mV
      - tt, fs 1.62 V 85 C high
      - 10 mV, 50 mV
    * - noise (channel), -40 C and 27 C
      - input noise
-     - 6.56 uV
-     - tt (27 C); 6.31 uV at sf, 1.62 V, -40 C, high
+     - 6.45 uV
+     - tt (27 C); 6.07 uV at ff, 1.62 V, -40 C, high
      - at most 10 uV
    * - noise (channel), 85 C
      - input noise
-     - 13.99 uV
+     - 14.21 uV
      - fs, 1.62 V, 85 C, high
      - at most 15 uV
    * - psrr (channel)
      - supply rejection at 1 kHz
-     - 42.8 dB
-     - sf, 1.62 V, -40 C, low
+     - 42.4 dB
+     - fs, 1.62 V, 85 C, low
      - at least 40 dB
    * - thd (channel)
      - THD at 212 mV peak, code 0
-     - 0.119 %
+     - 0.120 %
      - fs, 1.98 V, 85 C, low
      - at most 1 %
    * - codes (pepcap_fbarray)
      - least trim reach, largest step
      - 1.623 dB, 0.268 dB
-     - ss_cold, ff_hot
+     - ff 1.62 V 85 C high, ss 1.98 V 85 C low
      - at least 1.5 dB, at most 0.3 dB
    * - pseudo (pepcap_pseudor)
      - corner with C_X
-     - 0.367 Hz
+     - 0.381 Hz
      - sf, 1.62 V, 85 C, low
      - at most 2 Hz
    * - servo (pepcap_servo)
      - servo phase margin at code 15
-     - 54.2 deg
+     - 54.1 deg
      - sf, 1.62 V, 85 C, high
      - at least 45 deg
    * - startup (pepcap_bias, pepcap_ref)
      - settling from all nodes at zero
-     - 1.30 ms
+     - 1.38 ms
      - fs, 1.62 V, -40 C, high
      - at most 10 ms
    * - startup_filters (pepcap_ota)
      - settling of IBF and INPF
-     - 1.30 ms
+     - 1.38 ms
      - fs, 1.62 V, -40 C, high
      - at most 10 ms (project)
 
-Two mends came out of these runs. The pair kept only 14 mV over Vdsat at
-fs, 85 C, 1.62 V with VREF at 0.30 VDD, so VREF moved to 0.35 VDD
-(doc/failures.rst, note 23). The settle pulse then ended before SERVO
-reached VREF at ff, sf and fs at 1.62 V and -40 C, and OUT stayed at the
-rail, so the timer capacitor was doubled (note 24). The tables below are
-from the runs after both mends.
+Two mends came out of the first runs, on the schematic OTA. The pair kept
+only 14 mV over Vdsat at fs, 85 C, 1.62 V with VREF at 0.30 VDD, so VREF
+moved to 0.35 VDD (doc/failures.rst, note 23). The settle pulse then ended
+before SERVO reached VREF at ff, sf and fs at 1.62 V and -40 C, and OUT
+stayed at the rail, so the timer capacitor was doubled (note 24). With the
+OTA extracted, psrr read 38.9 dB at fs, 1.62 V, 85 C, low, and the IBF
+capacitor went from 40 pF to 80 pF (note 28). The tables below are from the
+runs after these mends.
+
+Mismatch was run at the two crossings with the least margin, 12 samples
+each (``signoff sim`` with ``--samples 12`` on the crossing configuration).
+Noise at fs, 1.62 V, 85 C, high read 13.84 uV to 14.75 uV, within its
+15 uV (listed in signoff/pending for its margin). Supply rejection at fs,
+1.62 V, 85 C, low read 40.6 dB to 43.8 dB (sigma 1.1 dB). That crossing
+gives the pair its least headroom, where the tail's supply ripple turns
+into a differential error most readily; with 60 pF on IBF 5 of the 12
+samples had fallen below 40 dB.
 
 2 Tables
 ========
 
 The tables are the output of
-``python3 -m pepcap.crossings --jobs 4 loop codes pseudo servo psrr thd
+``python3 -m pepcap.crossings --jobs 8 loop codes pseudo servo psrr thd
 headroom noise startup startup_filters stress_bias stress_vref`` (the same
 as ``make crossings`` with that bench list), copied unchanged. Corner names
 read process, supply in hundredths of a volt, temperature (m for minus)
@@ -113,41 +127,41 @@ and passives; the locked corners come first.
 
     ---------------------------------------------------------------- loop
     corner             f_cross_hz        pm_deg
-    tt                  1.037e+06          91.6
-    ss_cold             9.834e+05         91.43
-    ff_hot              1.103e+06         90.87
-    ss_162_m40_high     9.834e+05         91.43
-    ss_162_m40_low      1.267e+06         89.24
-    ss_162_85_high      8.979e+05         91.47
-    ss_162_85_low       1.134e+06         89.62
-    ss_198_m40_high      1.09e+06         94.18
-    ss_198_m40_low      1.382e+06         91.15
-    ss_198_85_high      9.609e+05         93.23
-    ss_198_85_low       1.203e+06          90.8
-    ff_162_m40_high     9.256e+05         91.79
-    ff_162_m40_low      1.172e+06         89.56
-    ff_162_85_high       8.25e+05         91.67
-    ff_162_85_low       1.027e+06         89.84
-    ff_198_m40_high     1.018e+06         94.31
-    ff_198_m40_low       1.27e+06         91.28
-    ff_198_85_high      8.916e+05         93.26
-    ff_198_85_low       1.103e+06         90.87
-    sf_162_m40_high     9.682e+05         91.22
-    sf_162_m40_low      1.257e+06          89.1
-    sf_162_85_high      8.959e+05          91.2
-    sf_162_85_low       1.139e+06         89.42
-    sf_198_m40_high     1.078e+06            94
-    sf_198_m40_low      1.378e+06         91.04
-    sf_198_85_high      9.585e+05         93.02
-    sf_198_85_low       1.207e+06         90.66
-    fs_162_m40_high     9.196e+05         91.98
-    fs_162_m40_low      1.152e+06         89.73
-    fs_162_85_high      7.498e+05         92.19
-    fs_162_85_low       9.067e+05         90.47
-    fs_198_m40_high      1.01e+06         94.38
-    fs_198_m40_low      1.248e+06         91.34
-    fs_198_85_high      8.702e+05         93.52
-    fs_198_85_low       1.065e+06          91.1
+    tt                  9.637e+05         90.12
+    ss_cold             9.167e+05         89.77
+    ff_hot              1.017e+06         89.55
+    ss_162_m40_high     9.167e+05         89.77
+    ss_162_m40_low      1.168e+06         87.78
+    ss_162_85_high       8.37e+05         89.91
+    ss_162_85_low       1.045e+06         88.27
+    ss_198_m40_high     1.014e+06         92.36
+    ss_198_m40_low      1.273e+06         89.58
+    ss_198_85_high      8.959e+05         91.55
+    ss_198_85_low        1.11e+06         89.36
+    ff_162_m40_high      8.66e+05         90.27
+    ff_162_m40_low      1.084e+06         88.23
+    ff_162_85_high      7.648e+05          90.3
+    ff_162_85_low        9.38e+05          88.7
+    ff_198_m40_high     9.516e+05         92.65
+    ff_198_m40_low      1.174e+06         89.84
+    ff_198_85_high      8.318e+05         91.72
+    ff_198_85_low       1.017e+06         89.55
+    sf_162_m40_high     8.973e+05         89.42
+    sf_162_m40_low      1.153e+06         87.54
+    sf_162_85_high      8.335e+05          89.5
+    sf_162_85_low       1.049e+06         87.94
+    sf_198_m40_high     9.973e+05         92.04
+    sf_198_m40_low      1.262e+06         89.36
+    sf_198_85_high      8.909e+05         91.21
+    sf_198_85_low       1.111e+06          89.1
+    fs_162_m40_high     8.631e+05         90.64
+    fs_162_m40_low      1.068e+06         88.54
+    fs_162_85_high      6.462e+05         91.38
+    fs_162_85_low         7.5e+05         90.05
+    fs_198_m40_high     9.479e+05         92.89
+    fs_198_m40_low      1.157e+06         90.03
+    fs_198_85_high      8.039e+05          92.2
+    fs_198_85_low       9.675e+05         90.02
     ---------------------------------------------------------------- codes
     corner                span_db       step_db
     tt                      1.624         0.268
@@ -156,402 +170,402 @@ and passives; the locked corners come first.
     ss_162_m40_high         1.623        0.2678
     ss_162_m40_low          1.625        0.2681
     ss_162_85_high          1.623        0.2678
-    ss_162_85_low           1.625        0.2681
+    ss_162_85_low           1.625        0.2682
     ss_198_m40_high         1.623        0.2678
     ss_198_m40_low          1.625        0.2681
     ss_198_85_high          1.623        0.2678
-    ss_198_85_low           1.625        0.2681
+    ss_198_85_low           1.625        0.2682
     ff_162_m40_high         1.623        0.2678
     ff_162_m40_low          1.625        0.2681
     ff_162_85_high          1.623        0.2678
     ff_162_85_low           1.625        0.2681
     ff_198_m40_high         1.623        0.2678
-    ff_198_m40_low          1.625        0.2681
+    ff_198_m40_low          1.625        0.2682
     ff_198_85_high          1.623        0.2678
     ff_198_85_low           1.625        0.2682
     sf_162_m40_high         1.623        0.2678
-    sf_162_m40_low          1.624        0.2681
+    sf_162_m40_low          1.625        0.2681
     sf_162_85_high          1.623        0.2678
     sf_162_85_low           1.625        0.2681
     sf_198_m40_high         1.623        0.2678
     sf_198_m40_low          1.625        0.2681
     sf_198_85_high          1.623        0.2678
-    sf_198_85_low           1.625        0.2681
+    sf_198_85_low           1.625        0.2682
     fs_162_m40_high         1.623        0.2678
     fs_162_m40_low          1.625        0.2681
     fs_162_85_high          1.623        0.2677
-    fs_162_85_low           1.624         0.268
-    fs_198_m40_high         1.623        0.2678
-    fs_198_m40_low          1.625        0.2681
-    fs_198_85_high          1.623        0.2678
+    fs_162_85_low           1.625        0.2681
+    fs_198_m40_high         1.623        0.2679
+    fs_198_m40_low          1.625        0.2682
+    fs_198_85_high          1.623        0.2679
     fs_198_85_low           1.625        0.2682
     ---------------------------------------------------------------- pseudo
     corner                  cx_pf   f_corner_hz        r_gohm
-    tt                      2.592      0.000809     7.589e+04
-    ss_cold                 2.723     0.0001169     4.999e+05
-    ff_hot                  2.456        0.2693         240.6
-    ss_162_m40_high         2.723     0.0001169     4.999e+05
-    ss_162_m40_low           2.41     0.0001321     4.999e+05
-    ss_162_85_high          2.759        0.2273         253.8
-    ss_162_85_low           2.439        0.2571         253.8
-    ss_198_m40_high         2.721      0.000117     4.999e+05
-    ss_198_m40_low          2.409     0.0001321     4.999e+05
-    ss_198_85_high          2.776        0.2221         258.1
-    ss_198_85_low           2.462        0.2504         258.1
-    ff_162_m40_high         2.742     0.0001164     4.986e+05
-    ff_162_m40_low          2.432     0.0001313     4.986e+05
-    ff_162_85_high          2.721        0.2764         211.6
-    ff_162_85_low           2.392        0.3145         211.6
-    ff_198_m40_high         2.746      0.000116     4.998e+05
-    ff_198_m40_low          2.438     0.0001306     4.998e+05
-    ff_198_85_high          2.774        0.2384         240.7
-    ff_198_85_low           2.456        0.2693         240.6
-    sf_162_m40_high         2.722     0.0001179     4.959e+05
-    sf_162_m40_low          2.408     0.0001333     4.958e+05
-    sf_162_85_high          2.778        0.3253         176.1
-    sf_162_85_low           2.462        0.3671           176
-    sf_198_m40_high         2.717     0.0001172     4.996e+05
-    sf_198_m40_low          2.403     0.0001326     4.996e+05
-    sf_198_85_high          2.783        0.2305         248.1
-    sf_198_85_low            2.47        0.2598           248
-    fs_162_m40_high          2.73     0.0001167     4.997e+05
-    fs_162_m40_low          2.417     0.0001318     4.997e+05
-    fs_162_85_high          2.647        0.3215           187
-    fs_162_85_low           2.325         0.366           187
-    fs_198_m40_high         2.747     0.0001159     4.997e+05
-    fs_198_m40_low          2.441     0.0001305     4.997e+05
-    fs_198_85_high          2.712        0.3124         187.8
-    fs_198_85_low           2.384        0.3555         187.8
+    tt                      2.503     0.0008379     7.589e+04
+    ss_cold                 2.638     0.0001207     4.999e+05
+    ff_hot                  2.366        0.2796         240.6
+    ss_162_m40_high         2.638     0.0001207     4.999e+05
+    ss_162_m40_low          2.321     0.0001372     4.999e+05
+    ss_162_85_high          2.672        0.2347         253.8
+    ss_162_85_low            2.35        0.2669         253.8
+    ss_198_m40_high          2.63      0.000121     4.999e+05
+    ss_198_m40_low          2.315     0.0001375     4.999e+05
+    ss_198_85_high          2.682        0.2299         258.1
+    ss_198_85_low           2.365        0.2607         258.1
+    ff_162_m40_high         2.658     0.0001201     4.986e+05
+    ff_162_m40_low          2.345     0.0001361     4.986e+05
+    ff_162_85_high          2.648        0.2839         211.6
+    ff_162_85_low            2.32        0.3243         211.6
+    ff_198_m40_high         2.656     0.0001199     4.998e+05
+    ff_198_m40_low          2.346     0.0001357     4.998e+05
+    ff_198_85_high          2.686        0.2462         240.7
+    ff_198_85_low           2.366        0.2796         240.6
+    sf_162_m40_high         2.639     0.0001216     4.959e+05
+    sf_162_m40_low          2.321     0.0001383     4.959e+05
+    sf_162_85_high          2.691        0.3358         176.1
+    sf_162_85_low           2.372        0.3812         176.1
+    sf_198_m40_high          2.63     0.0001211     4.996e+05
+    sf_198_m40_low          2.312     0.0001378     4.996e+05
+    sf_198_85_high          2.691        0.2384         248.1
+    sf_198_85_low           2.374        0.2703           248
+    fs_162_m40_high         2.647     0.0001203     4.997e+05
+    fs_162_m40_low          2.333     0.0001366     4.997e+05
+    fs_162_85_high           2.65        0.3211           187
+    fs_162_85_low           2.352        0.3618           187
+    fs_198_m40_high         2.656     0.0001199     4.997e+05
+    fs_198_m40_low          2.347     0.0001357     4.997e+05
+    fs_198_85_high          2.637        0.3213         187.8
+    fs_198_85_low            2.31        0.3668         187.8
     ---------------------------------------------------------------- servo
     corner             f_cross_hz        pm_deg
     tt                      3.498         90.81
-    ss_cold                 2.821         90.96
-    ff_hot                  4.948         65.21
-    ss_162_m40_high         2.821         90.96
-    ss_162_m40_low          4.169         90.87
-    ss_162_85_high          3.242         62.11
-    ss_162_85_low           4.721         64.66
-    ss_198_m40_high         2.966         90.94
-    ss_198_m40_low           4.37         90.85
-    ss_198_85_high          3.283         62.69
-    ss_198_85_low           4.776          65.2
+    ss_cold                 2.822         90.95
+    ff_hot                  4.953         65.09
+    ss_162_m40_high         2.822         90.95
+    ss_162_m40_low          4.169         90.86
+    ss_162_85_high          3.246         62.03
+    ss_162_85_low           4.725         64.57
+    ss_198_m40_high         2.967         90.94
+    ss_198_m40_low          4.371         90.85
+    ss_198_85_high          3.286         62.61
+    ss_198_85_low            4.78         65.13
     ff_162_m40_high         2.918         90.98
-    ff_162_m40_low           4.28         90.89
-    ff_162_85_high          3.494         63.39
-    ff_162_85_low           5.037         64.67
-    ff_198_m40_high         3.051         90.97
+    ff_162_m40_low          4.281         90.88
+    ff_162_85_high            3.5         63.17
+    ff_162_85_low           5.046         64.44
+    ff_198_m40_high         3.051         90.96
     ff_198_m40_low          4.464         90.87
-    ff_198_85_high          3.422         63.09
-    ff_198_85_low           4.948         65.21
-    sf_162_m40_high         2.774         90.95
-    sf_162_m40_low          4.103         90.86
-    sf_162_85_high          3.473         54.22
-    sf_162_85_low           5.002         56.93
-    sf_198_m40_high         2.927         90.94
-    sf_198_m40_low          4.315         90.85
-    sf_198_85_high           3.26         61.54
-    sf_198_85_low           4.737         64.11
-    fs_162_m40_high         2.949         91.01
-    fs_162_m40_low          4.323         90.91
-    fs_162_85_high          3.702         72.86
-    fs_162_85_low           5.352         70.88
-    fs_198_m40_high         3.074         90.99
-    fs_198_m40_low          4.495         90.89
-    fs_198_85_high          3.698         62.24
-    fs_198_85_low           5.309         63.32
+    ff_198_85_high          3.425         62.98
+    ff_198_85_low           4.953         65.09
+    sf_162_m40_high         2.775         90.94
+    sf_162_m40_low          4.103         90.85
+    sf_162_85_high          3.478         54.13
+    sf_162_85_low           5.009         56.83
+    sf_198_m40_high         2.927         90.93
+    sf_198_m40_low          4.316         90.84
+    sf_198_85_high          3.264         61.46
+    sf_198_85_low           4.742         64.02
+    fs_162_m40_high         2.949            91
+    fs_162_m40_low          4.324          90.9
+    fs_162_85_high          3.723         71.74
+    fs_162_85_low           5.381         69.66
+    fs_198_m40_high         3.074         90.98
+    fs_198_m40_low          4.496         90.88
+    fs_198_85_high          3.704            62
+    fs_198_85_low           5.319         63.07
     ---------------------------------------------------------------- psrr
     corner                psrr_db
-    tt                      47.45
-    ss_cold                 46.23
-    ff_hot                  46.03
-    ss_162_m40_high         46.23
-    ss_162_m40_low          44.41
-    ss_162_85_high          47.13
-    ss_162_85_low           45.49
-    ss_198_m40_high         48.75
-    ss_198_m40_low          47.67
-    ss_198_85_high           47.9
-    ss_198_85_low           46.99
-    ff_162_m40_high         47.57
-    ff_162_m40_low          46.25
-    ff_162_85_high          46.66
-    ff_162_85_low            45.5
-    ff_198_m40_high         48.43
-    ff_198_m40_low           47.3
-    ff_198_85_high          47.43
-    ff_198_85_low           46.03
-    sf_162_m40_high         45.01
-    sf_162_m40_low          42.82
-    sf_162_85_high          47.07
-    sf_162_85_low           45.35
-    sf_198_m40_high         48.71
-    sf_198_m40_low          47.64
-    sf_198_85_high             48
-    sf_198_85_low           47.14
-    fs_162_m40_high         47.46
-    fs_162_m40_low          46.38
-    fs_162_85_high          45.62
-    fs_162_85_low           43.62
-    fs_198_m40_high         48.15
-    fs_198_m40_low          46.95
-    fs_198_85_high          46.93
-    fs_198_85_low           45.49
+    tt                      47.69
+    ss_cold                 47.49
+    ff_hot                  46.75
+    ss_162_m40_high         47.49
+    ss_162_m40_low           45.7
+    ss_162_85_high          47.56
+    ss_162_85_low           45.75
+    ss_198_m40_high         49.49
+    ss_198_m40_low          48.18
+    ss_198_85_high          49.02
+    ss_198_85_low           47.41
+    ff_162_m40_high         48.47
+    ff_162_m40_low          46.92
+    ff_162_85_high           47.6
+    ff_162_85_low           45.48
+    ff_198_m40_high         49.16
+    ff_198_m40_low          47.73
+    ff_198_85_high          48.49
+    ff_198_85_low           46.75
+    sf_162_m40_high         46.59
+    sf_162_m40_low          44.73
+    sf_162_85_high          47.93
+    sf_162_85_low           45.76
+    sf_198_m40_high         49.56
+    sf_198_m40_low          48.28
+    sf_198_85_high          48.81
+    sf_198_85_low            47.2
+    fs_162_m40_high         48.17
+    fs_162_m40_low          46.57
+    fs_162_85_high          44.98
+    fs_162_85_low            42.4
+    fs_198_m40_high         48.76
+    fs_198_m40_low          47.21
+    fs_198_85_high          47.62
+    fs_198_85_low           45.47
     ---------------------------------------------------------------- thd
     corner                thd_pct
-    tt                    0.01759
-    ss_cold               0.01515
-    ff_hot                0.07338
-    ss_162_m40_high       0.01515
-    ss_162_m40_low        0.02532
-    ss_162_85_high        0.01757
-    ss_162_85_low         0.05386
-    ss_198_m40_high       0.01828
-    ss_198_m40_low        0.01829
-    ss_198_85_high        0.02143
-    ss_198_85_low         0.02431
-    ff_162_m40_high       0.01543
-    ff_162_m40_low        0.02854
-    ff_162_85_high         0.0361
-    ff_162_85_low          0.0878
-    ff_198_m40_high       0.01869
-    ff_198_m40_low        0.01846
-    ff_198_85_high        0.02797
-    ff_198_85_low         0.07338
-    sf_162_m40_high       0.01504
-    sf_162_m40_low        0.02334
-    sf_162_85_high        0.01752
-    sf_162_85_low         0.04826
-    sf_198_m40_high       0.01815
-    sf_198_m40_low        0.01836
-    sf_198_85_high        0.02132
-    sf_198_85_low         0.02238
-    fs_162_m40_high        0.0152
-    fs_162_m40_low        0.03122
-    fs_162_85_high        0.07026
-    fs_162_85_low          0.1022
-    fs_198_m40_high       0.01866
-    fs_198_m40_low        0.01811
-    fs_198_85_high        0.04324
-    fs_198_85_low          0.1189
+    tt                     0.0209
+    ss_cold               0.01725
+    ff_hot                0.07581
+    ss_162_m40_high       0.01725
+    ss_162_m40_low        0.01443
+    ss_162_85_high         0.0211
+    ss_162_85_low         0.02473
+    ss_198_m40_high       0.01908
+    ss_198_m40_low        0.02111
+    ss_198_85_high        0.02279
+    ss_198_85_low         0.02883
+    ff_162_m40_high       0.01769
+    ff_162_m40_low        0.01477
+    ff_162_85_high        0.03837
+    ff_162_85_low         0.07482
+    ff_198_m40_high       0.01956
+    ff_198_m40_low        0.02145
+    ff_198_85_high        0.02918
+    ff_198_85_low         0.07581
+    sf_162_m40_high       0.01704
+    sf_162_m40_low        0.01447
+    sf_162_85_high        0.02085
+    sf_162_85_low         0.02106
+    sf_198_m40_high        0.0189
+    sf_198_m40_low        0.02102
+    sf_198_85_high         0.0226
+    sf_198_85_low         0.02689
+    fs_162_m40_high       0.01762
+    fs_162_m40_low         0.0125
+    fs_162_85_high        0.06963
+    fs_162_85_low          0.0723
+    fs_198_m40_high        0.0196
+    fs_198_m40_low        0.02132
+    fs_198_85_high        0.04389
+    fs_198_85_low          0.1204
     ---------------------------------------------------------------- headroom
     corner             out_mid_mv       xin1_mv       xin2_mv      xmir1_mv      xmir2_mv      xtail_mv     least        mV
-    tt                      4.493         443.8         436.7         385.5         378.5         575.6     xmir2     378.5
+    tt                      4.492         443.8         436.7         385.5         378.5         575.6     xmir2     378.5
     ss_cold                 4.082         538.8         564.4         457.6         482.9         296.6     xtail     296.6
-    ff_hot                  6.056         360.1         323.8         325.9         290.2         828.5     xmir2     290.2
+    ff_hot                   6.06         360.1         323.8         325.9         290.2         828.5     xmir2     290.2
     ss_162_m40_high         4.082         538.8         564.4         457.6         482.9         296.6     xtail     296.6
     ss_162_m40_low          3.646         535.7           558         468.1           490         268.5     xtail     268.5
-    ss_162_85_high          4.265         374.9         353.7         350.5         329.6         477.1     xmir2     329.6
-    ss_162_85_low           4.045         369.8         341.7           365         337.4         436.7     xmir2     337.4
+    ss_162_85_high          4.271         374.9         353.7         350.5         329.6         477.1     xmir2     329.6
+    ss_162_85_low           4.049         369.8         341.7           365         337.4         436.7     xmir2     337.4
     ss_198_m40_high         5.087         664.9         672.2         463.4         470.6         522.2     xmir1     463.4
     ss_198_m40_low          4.642         661.7         666.3         473.5           478         493.8     xmir1     473.5
-    ss_198_85_high          5.151         500.8           463         355.6         318.4         703.7     xmir2     318.4
-    ss_198_85_low           4.935         495.6         451.4         369.8         326.2           663     xmir2     326.2
+    ss_198_85_high          5.156         500.8           463         355.6         318.4         703.7     xmir2     318.4
+    ss_198_85_low           4.939         495.6         451.4         369.8         326.2           663     xmir2     326.2
     ff_162_m40_high         3.924         402.9         435.1         415.1         446.9         461.1      xin1     402.9
     ff_162_m40_low          3.624         399.6         428.9         425.3         454.2         432.7      xin1     399.6
-    ff_162_85_high          6.565         239.6         225.6           307         293.2         642.3      xin2     225.6
-    ff_162_85_low           5.908         234.2         213.9         321.2         301.4         601.9      xin2     213.9
+    ff_162_85_high          6.571         239.6         225.6           307         293.2         642.3      xin2     225.6
+    ff_162_85_low           5.912         234.2         213.9         321.2         301.4         601.9      xin2     213.9
     ff_198_m40_high         4.954         529.1         543.4         420.6         434.6         686.9     xmir1     420.6
     ff_198_m40_low          4.649         525.8         537.7         430.6         442.3         658.2     xmir1     430.6
-    ff_198_85_high          6.455         365.5         335.1         311.9         281.9         869.3     xmir2     281.9
-    ff_198_85_low           6.056         360.1         323.8         325.9         290.2         828.5     xmir2     290.2
+    ff_198_85_high           6.46         365.6         335.1         311.9         281.9         869.3     xmir2     281.9
+    ff_198_85_low            6.06         360.1         323.8         325.9         290.2         828.5     xmir2     290.2
     sf_162_m40_high         3.854         639.9         673.3         405.3         438.2         247.4     xtail     247.4
     sf_162_m40_low          3.551         637.4         667.8         415.6         445.5         219.8     xtail     219.8
-    sf_162_85_high          4.943         477.1         464.9         297.4         285.3           429     xmir2     285.3
-    sf_162_85_low           4.629         472.4         453.7         311.8         293.4         389.6     xmir2     293.4
+    sf_162_85_high          4.949         477.2         464.9         297.4         285.3         428.9     xmir2     285.3
+    sf_162_85_low           4.634         472.4         453.7         311.8         293.4         389.6     xmir2     293.4
     sf_198_m40_high          4.85         766.3         781.1         411.1         425.7         472.9     xmir1     411.1
     sf_198_m40_low          4.535         763.6         775.9         421.2         433.3           445     xmir1     421.2
-    sf_198_85_high          5.826         603.2         574.2         302.5         273.9         655.5     xmir2     273.9
-    sf_198_85_low           5.518         598.3         563.3         316.6         282.1         615.8     xmir2     282.1
+    sf_198_85_high          5.832         603.2         574.2         302.5         273.9         655.5     xmir2     273.9
+    sf_198_85_low           5.522         598.3         563.3         316.6         282.1         615.8     xmir2     282.1
     fs_162_m40_high         4.163         295.6         320.3         467.4         491.7         514.7      xin1     295.6
     fs_162_m40_low          3.734         291.9         313.4         477.8         498.9         485.5      xin1     291.9
-    fs_162_85_high          10.46         131.9         107.9         360.4         337.1         693.4      xin2     107.9
-    fs_162_85_low            8.74         126.2         95.54         374.7           345         651.5      xin2      95.5
+    fs_162_85_high          10.47         131.9           108         360.4         337.1         693.3      xin2     108.0
+    fs_162_85_low           8.745         126.2         95.54         374.7           345         651.5      xin2      95.5
     fs_198_m40_high         5.206         421.7         428.6         472.8         479.7         740.6      xin1     421.7
     fs_198_m40_low          4.771         417.9         422.2         482.9         487.2         711.1      xin1     417.9
-    fs_198_85_high          7.246         257.2         217.2         365.3         325.9         921.2      xin2     217.2
-    fs_198_85_low           6.569         251.5         205.3         379.3           334         879.2      xin2     205.3
+    fs_198_85_high          7.252         257.2         217.2         365.3         325.9         921.2      xin2     217.2
+    fs_198_85_low           6.574         251.5         205.3         379.3           334         879.2      xin2     205.3
     ---------------------------------------------------------------- noise
     corner               g_mic_fs   r_bias_gohm  r_input_gohm  vn_transistors_uv         vn_uv
-    tt                      15.03         19.25         166.4         6.353         6.561
-    ss_cold                 2.002         10.01         77.88         5.926         6.138
-    ff_hot                   6097         13.03         25.14         6.709         12.62
-    ss_162_m40_high         2.002         10.01         77.88         5.926         6.138
-    ss_162_m40_low          2.002         8.867         67.76         5.253         5.601
-    ss_162_85_high           5860         17.82         30.76         7.394         12.69
-    ss_162_85_low            5870         16.04         28.58           6.5         12.26
-    ss_198_m40_high         2.002         9.619         74.25         5.838         6.064
-    ss_198_m40_low          2.002         8.541         64.81         5.218         5.585
-    ss_198_85_high           5811         17.44         30.27         7.325         12.62
-    ss_198_85_low            5819         15.71         28.14         6.473         12.21
-    ff_162_m40_high         2.007         9.774         80.82         6.058         6.307
-    ff_162_m40_low          2.007         8.342         67.23         5.446          5.88
-    ff_162_85_high           6641         15.03         27.54         7.608         13.39
-    ff_162_85_low            6657         13.35         25.54         6.745         13.03
-    ff_198_m40_high         2.002         9.288         76.01         5.981          6.25
-    ff_198_m40_low          2.002         7.953         63.56         5.434         5.896
-    ff_198_85_high           6088         14.67         27.11         7.538         12.98
-    ff_198_85_low            6097         13.03         25.14         6.709         12.62
-    sf_162_m40_high         2.029         7.138         54.58         6.033         6.312
-    sf_162_m40_low          2.029         6.168         46.41         5.365         5.822
-    sf_162_85_high           7611         14.87         26.46         7.398         13.88
-    sf_162_85_low            7624         13.16         24.66         6.508         13.53
-    sf_198_m40_high         2.003         6.795         51.56         5.929         6.229
-    sf_198_m40_low          2.003         5.889         44.02         5.321         5.808
-    sf_198_85_high           5960         14.49         26.07         7.308         12.73
-    sf_198_85_low            5968         12.83         24.29         6.461         12.35
-    fs_162_m40_high         2.002          14.4         126.8         6.007         6.196
-    fs_162_m40_low          2.002         12.59           107          5.34         5.674
-    fs_162_85_high           7342         18.27         31.79         7.872         13.99
-    fs_162_85_low            7389         16.51         29.59         7.074         13.71
-    fs_198_m40_high         2.002         13.81         119.9         5.939         6.139
-    fs_198_m40_low          2.002          12.1         101.8         5.332         5.682
-    fs_198_85_high           7293          17.9         31.32         7.591         13.79
-    fs_198_85_low            7310         16.18         29.16         6.768         13.46
+    tt                      15.09         19.25         166.4         6.391         6.448
+    ss_cold                 2.002         9.696         75.02         5.911          5.97
+    ff_hot                   6146         13.18         25.28          6.74         12.46
+    ss_162_m40_high         2.002         9.696         75.02         5.911          5.97
+    ss_162_m40_low          2.002         8.595         65.34         5.147         5.244
+    ss_162_85_high           5898         17.57          30.4         7.477         12.68
+    ss_162_85_low            5911         15.82         28.24         6.567         12.18
+    ss_198_m40_high         2.002         9.322         71.55         5.814         5.877
+    ss_198_m40_low          2.002          8.28         62.51         5.098           5.2
+    ss_198_85_high           5847         17.19         29.92         7.411          12.6
+    ss_198_85_low            5856         15.48         27.81         6.542         12.13
+    ff_162_m40_high         2.007         10.11         84.17         6.008         6.065
+    ff_162_m40_low          2.007         8.624         69.91         5.268          5.37
+    ff_162_85_high           6705         15.18         27.67         7.686         13.35
+    ff_162_85_low            6731          13.5         25.67         6.792          12.9
+    ff_198_m40_high         2.002         9.604         79.12         5.919         5.981
+    ff_198_m40_low          2.002          8.22         66.06         5.223         5.332
+    ff_198_85_high           6133         14.82         27.24         7.607         12.92
+    ff_198_85_low            6146         13.18         25.28          6.74         12.46
+    sf_162_m40_high         2.029         7.436         57.23         5.965         6.039
+    sf_162_m40_low          2.031         6.429         48.65         5.182         5.306
+    sf_162_85_high           7653         15.03         26.57          7.48         13.86
+    sf_162_85_low            7669         13.32          24.8         6.559         13.43
+    sf_198_m40_high         2.003          7.08         54.06         5.852         5.931
+    sf_198_m40_low          2.003         6.139         46.15         5.122         5.254
+    sf_198_85_high           5996         14.66         26.18         7.391          12.7
+    sf_198_85_low            6004            13         24.42         6.511         12.23
+    fs_162_m40_high         2.002         13.79         119.7         6.009         6.053
+    fs_162_m40_low          2.002         12.05         101.2         5.288         5.367
+    fs_162_85_high           7549         17.99         31.39         8.258         14.21
+    fs_162_85_low            7667         16.24         29.19         7.551         13.92
+    fs_198_m40_high         2.002         13.22         113.3         5.941         5.988
+    fs_198_m40_low          2.002         11.58         96.29         5.264         5.346
+    fs_198_85_high           7369         17.63         30.91         7.693         13.78
+    fs_198_85_low            7399         15.92         28.77         6.863         13.38
     ---------------------------------------------------------------- startup
     corner            t_settle_ms
-    tt                       0.88
-    ss_cold                 1.248
-    ff_hot                  0.534
-    ss_162_m40_high         1.248
-    ss_162_m40_low          1.008
-    ss_162_85_high          0.756
-    ss_162_85_low           0.606
-    ss_198_m40_high          1.22
-    ss_198_m40_low          0.982
-    ss_198_85_high          0.728
-    ss_198_85_low           0.586
-    ff_162_m40_high         1.148
-    ff_162_m40_low          0.914
-    ff_162_85_high          0.656
-    ff_162_85_low            0.53
-    ff_198_m40_high         1.186
-    ff_198_m40_low          0.976
-    ff_198_85_high          0.668
-    ff_198_85_low           0.534
-    sf_162_m40_high         1.264
-    sf_162_m40_low          1.026
-    sf_162_85_high          0.758
-    sf_162_85_low           0.618
-    sf_198_m40_high         1.266
-    sf_198_m40_low          1.018
-    sf_198_85_high          0.744
-    sf_198_85_low           0.608
-    fs_162_m40_high           1.3
-    fs_162_m40_low          1.032
-    fs_162_85_high          0.634
-    fs_162_85_low            0.51
-    fs_198_m40_high         1.166
-    fs_198_m40_low           0.94
-    fs_198_85_high          0.644
-    fs_198_85_low           0.514
+    tt                      0.908
+    ss_cold                 1.334
+    ff_hot                  0.548
+    ss_162_m40_high         1.334
+    ss_162_m40_low          1.056
+    ss_162_85_high          0.772
+    ss_162_85_low           0.616
+    ss_198_m40_high         1.292
+    ss_198_m40_low          1.052
+    ss_198_85_high          0.748
+    ss_198_85_low           0.594
+    ff_162_m40_high         1.236
+    ff_162_m40_low           0.99
+    ff_162_85_high          0.676
+    ff_162_85_low           0.542
+    ff_198_m40_high         1.258
+    ff_198_m40_low          1.004
+    ff_198_85_high          0.674
+    ff_198_85_low           0.548
+    sf_162_m40_high         1.356
+    sf_162_m40_low           1.09
+    sf_162_85_high          0.778
+    sf_162_85_low           0.632
+    sf_198_m40_high         1.334
+    sf_198_m40_low           1.08
+    sf_198_85_high           0.77
+    sf_198_85_low           0.618
+    fs_162_m40_high         1.376
+    fs_162_m40_low           1.09
+    fs_162_85_high          0.652
+    fs_162_85_low           0.522
+    fs_198_m40_high         1.232
+    fs_198_m40_low          0.978
+    fs_198_85_high          0.648
+    fs_198_85_low           0.528
     ---------------------------------------------------------------- startup_filters
     corner            t_settle_ms
-    tt                       0.88
-    ss_cold                 1.248
-    ff_hot                  0.534
-    ss_162_m40_high         1.248
-    ss_162_m40_low          1.008
-    ss_162_85_high          0.756
-    ss_162_85_low           0.606
-    ss_198_m40_high          1.22
-    ss_198_m40_low          0.982
-    ss_198_85_high          0.728
-    ss_198_85_low           0.586
-    ff_162_m40_high         1.148
-    ff_162_m40_low          0.914
-    ff_162_85_high          0.656
-    ff_162_85_low            0.53
-    ff_198_m40_high         1.186
-    ff_198_m40_low          0.976
-    ff_198_85_high          0.668
-    ff_198_85_low           0.534
-    sf_162_m40_high         1.264
-    sf_162_m40_low          1.026
-    sf_162_85_high          0.758
-    sf_162_85_low           0.618
-    sf_198_m40_high         1.266
-    sf_198_m40_low          1.018
-    sf_198_85_high          0.744
-    sf_198_85_low           0.608
-    fs_162_m40_high           1.3
-    fs_162_m40_low          1.032
-    fs_162_85_high          0.634
-    fs_162_85_low            0.51
-    fs_198_m40_high         1.166
-    fs_198_m40_low           0.94
-    fs_198_85_high          0.644
-    fs_198_85_low           0.514
+    tt                      0.908
+    ss_cold                 1.334
+    ff_hot                  0.548
+    ss_162_m40_high         1.334
+    ss_162_m40_low          1.056
+    ss_162_85_high          0.772
+    ss_162_85_low           0.616
+    ss_198_m40_high         1.292
+    ss_198_m40_low          1.052
+    ss_198_85_high          0.748
+    ss_198_85_low           0.594
+    ff_162_m40_high         1.236
+    ff_162_m40_low           0.99
+    ff_162_85_high          0.676
+    ff_162_85_low           0.542
+    ff_198_m40_high         1.258
+    ff_198_m40_low          1.004
+    ff_198_85_high          0.674
+    ff_198_85_low           0.548
+    sf_162_m40_high         1.356
+    sf_162_m40_low           1.09
+    sf_162_85_high          0.778
+    sf_162_85_low           0.632
+    sf_198_m40_high         1.334
+    sf_198_m40_low           1.08
+    sf_198_85_high           0.77
+    sf_198_85_low           0.618
+    fs_162_m40_high         1.376
+    fs_162_m40_low           1.09
+    fs_162_85_high          0.652
+    fs_162_85_low           0.522
+    fs_198_m40_high         1.232
+    fs_198_m40_low          0.978
+    fs_198_85_high          0.648
+    fs_198_85_low           0.528
     ---------------------------------------------------------------- stress_bias
     corner             out_mid_mv      shift_mv
-    tt                      4.494         4.188
-    ss_cold                 4.083         2.148
-    ff_hot                  6.058          2.79
-    ss_162_m40_high         4.083         2.148
-    ss_162_m40_low          3.647         1.899
-    ss_162_85_high          4.267         3.842
-    ss_162_85_low           4.047         3.451
-    ss_198_m40_high         5.088         2.064
-    ss_198_m40_low          4.643         1.828
-    ss_198_85_high          5.153         3.758
-    ss_198_85_low           4.937         3.377
-    ff_162_m40_high         3.926           2.1
-    ff_162_m40_low          3.625         1.786
-    ff_162_85_high          6.574         3.229
-    ff_162_85_low           5.914         2.859
-    ff_198_m40_high         4.955         1.992
-    ff_198_m40_low           4.65         1.701
-    ff_198_85_high          6.458         3.149
-    ff_198_85_low           6.058          2.79
-    sf_162_m40_high         3.859         1.524
-    sf_162_m40_low          3.551         1.313
-    sf_162_85_high          4.945         3.194
-    sf_162_85_low            4.63         2.819
-    sf_198_m40_high         4.851         1.449
-    sf_198_m40_low          4.536         1.253
-    sf_198_85_high          5.827          3.11
-    sf_198_85_low           5.519         2.747
-    fs_162_m40_high         4.165         3.127
-    fs_162_m40_low          3.736         2.721
-    fs_162_85_high          10.54         3.943
-    fs_162_85_low           8.803         3.554
-    fs_198_m40_high         5.208         2.995
-    fs_198_m40_low          4.773         2.613
-    fs_198_85_high          7.259          3.86
-    fs_198_85_low           6.579         3.483
+    tt                      4.491         4.188
+    ss_cold                 4.087         2.081
+    ff_hot                  6.046         2.823
+    ss_162_m40_high         4.087         2.081
+    ss_162_m40_low           3.65          1.84
+    ss_162_85_high          4.271         3.788
+    ss_162_85_low           4.048           3.4
+    ss_198_m40_high         5.092         1.999
+    ss_198_m40_low          4.646         1.771
+    ss_198_85_high          5.157         3.705
+    ss_198_85_low           4.939         3.327
+    ff_162_m40_high         3.913         2.173
+    ff_162_m40_low          3.614         1.847
+    ff_162_85_high          6.541         3.263
+    ff_162_85_low           5.884         2.892
+    ff_198_m40_high         4.942         2.063
+    ff_198_m40_low          4.638          1.76
+    ff_198_85_high          6.446         3.183
+    ff_198_85_low           6.046         2.823
+    sf_162_m40_high         3.881         1.588
+    sf_162_m40_low           3.57         1.369
+    sf_162_85_high          4.963         3.229
+    sf_162_85_low           4.645         2.854
+    sf_198_m40_high         4.876         1.511
+    sf_198_m40_low          4.556         1.307
+    sf_198_85_high          5.846         3.146
+    sf_198_85_low           5.534         2.783
+    fs_162_m40_high         4.128          2.99
+    fs_162_m40_low          3.704         2.602
+    fs_162_85_high          10.27         3.881
+    fs_162_85_low           8.521         3.495
+    fs_198_m40_high          5.17         2.863
+    fs_198_m40_low          4.741         2.498
+    fs_198_85_high          7.203           3.8
+    fs_198_85_low           6.527         3.424
     ---------------------------------------------------------------- stress_vref
     corner             out_mid_mv      shift_mv
-    tt                      4.523         3.248
-    ss_cold                 4.106         1.657
-    ff_hot                  6.071         0.589
-    ss_162_m40_high         4.106         1.657
-    ss_162_m40_low          3.668         1.465
-    ss_162_85_high          4.279         0.716
-    ss_162_85_low           4.056         0.667
-    ss_198_m40_high          5.11         1.589
-    ss_198_m40_low          4.663         1.408
-    ss_198_85_high          5.164         0.705
-    ss_198_85_low           4.946         0.657
-    ff_162_m40_high         3.951         1.706
-    ff_162_m40_low          3.647          1.45
-    ff_162_85_high          6.606         0.643
-    ff_162_85_low           5.938         0.597
-    ff_198_m40_high         4.978         1.616
-    ff_198_m40_low           4.67         1.379
-    ff_198_85_high          6.474         0.633
-    ff_198_85_low           6.071         0.589
-    sf_162_m40_high         3.874         1.203
-    sf_162_m40_low          3.564         1.036
-    sf_162_85_high          4.953         0.619
-    sf_162_85_low           4.638         0.577
-    sf_198_m40_high         4.867         1.141
-    sf_198_m40_low           4.55         0.987
-    sf_198_85_high          5.837          0.61
-    sf_198_85_low           5.527         0.569
-    fs_162_m40_high         4.201          2.49
-    fs_162_m40_low          3.768          2.17
-    fs_162_85_high          10.61          0.74
-    fs_162_85_low           8.843         0.689
-    fs_198_m40_high         5.242         2.382
-    fs_198_m40_low          4.803          2.08
-    fs_198_85_high          7.297         0.728
-    fs_198_85_low           6.607          0.68
+    tt                       4.52         3.247
+    ss_cold                 4.109         1.604
+    ff_hot                  6.059         0.591
+    ss_162_m40_high         4.109         1.604
+    ss_162_m40_low           3.67         1.418
+    ss_162_85_high          4.282         0.708
+    ss_162_85_low           4.058         0.659
+    ss_198_m40_high         5.113         1.538
+    ss_198_m40_low          4.665         1.363
+    ss_198_85_high          5.168         0.697
+    ss_198_85_low           4.948          0.65
+    ff_162_m40_high         3.939         1.767
+    ff_162_m40_low          3.636         1.501
+    ff_162_85_high          6.571         0.645
+    ff_162_85_low           5.906           0.6
+    ff_198_m40_high         4.966         1.674
+    ff_198_m40_low          4.659         1.428
+    ff_198_85_high          6.461         0.636
+    ff_198_85_low           6.059         0.591
+    sf_162_m40_high         3.899         1.256
+    sf_162_m40_low          3.584         1.082
+    sf_162_85_high          4.971         0.621
+    sf_162_85_low           4.652         0.581
+    sf_198_m40_high         4.893         1.193
+    sf_198_m40_low          4.571         1.031
+    sf_198_85_high          5.855         0.612
+    sf_198_85_low           5.542         0.572
+    fs_162_m40_high         4.162         2.378
+    fs_162_m40_low          3.735         2.071
+    fs_162_85_high          10.27          0.73
+    fs_162_85_low           8.506          0.68
+    fs_198_m40_high         5.203         2.274
+    fs_198_m40_low           4.77         1.986
+    fs_198_85_high          7.236         0.719
+    fs_198_85_low           6.551         0.671

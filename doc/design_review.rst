@@ -464,8 +464,9 @@ the following table.
      - Noise, phase margin and psrr depend most on the OTA's parasitics.
      - every row of signoff/pepcap.toml; row ota_ugf and the lvs fault in
        signoff/pepcap_ota.toml
-   * - IBF capacitor raised to 60 pF (48 MIM units), the tail's and
-       XOUTP's gate bars moved beside the n-taps
+   * - IBF capacitor raised to 80 pF (64 MIM units), the tail's and
+       XOUTP's gate bars moved beside the n-taps, a VDD plate under IBF's
+       route to its capacitors
      - The drawn IBF carried about 0.14 pF to TAIL, VSS and OUT, and psrr
        fell to 38.3 dB at ff_hot (failure note 28).
      - row psrr on the extracted OTA

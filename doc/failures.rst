@@ -310,5 +310,7 @@ the tail current followed it, and TAIL's ripple reached MIC through the
 pair's gate capacitance. The gate bars were moved beside the n-taps, which
 took IBF to TAIL down to 58 fF and gave 39.6 dB. At 40 pF (32 units) psrr
 read 43.0 dB at ff_hot but 38.9 dB at the crossing fs, 1.62 V, 85 C,
-passives low, so the capacitor is now 60 pF (48 units): 45.0 dB at ff_hot
-(signoff run) and 40.7 dB at that crossing.
+passives low. At 60 pF that crossing read 40.7 dB, and 38.9 dB to 42.1 dB
+over 12 mismatch samples. The capacitor is now 80 pF (64 units), with a VDD
+plate under IBF's route to it: 46.8 dB at ff_hot (signoff run) and 40.6 dB
+to 43.8 dB over the 12 samples at that crossing.

@@ -1120,8 +1120,8 @@ def filter_supply_ring(cell, kind, box):
 
 # ================================================================ capacitors
 # INPF's 32 units to VSS on the left, above the filters. The Miller units sit
-# above the output stage and 32 of IBF's 48 units to VDD above them, the
-# other 16 above INPF's, joined across the channel. IBF climbs that channel
+# above the output stage and 40 of IBF's 64 units to VDD above them, the
+# other 24 above INPF's, joined across the channel. IBF climbs that channel
 # on met4.
 CAP_SIDE    = 25.0      # cap_mim_m3_1 w = l = 25
 CAP_PITCH   = 26.5
@@ -1131,10 +1131,10 @@ CAP_CHANNEL = 8.0
 CAP_GROUPS = [
     ("INPF", "VSS", 0, 0, 4, 8),
     ("CZ",   "OUT", 4, 0, 4, 2),
-    ("IBF",  "VDD", 4, 2, 4, 8),
-    ("IBF",  "VDD", 0, 8, 4, 4),
+    ("IBF",  "VDD", 4, 2, 4, 10),
+    ("IBF",  "VDD", 0, 8, 4, 6),
 ]
-CAP_BRIDGE_ROWS = (8, 9)      # where both IBF groups face the channel
+CAP_BRIDGE_ROWS = (8, 9, 10, 11)    # where both IBF groups face the channel
 
 
 def cap_unit():
@@ -1335,14 +1335,20 @@ def build():
     cut(top, "via3", x, stage_top + 1.0)
     rect(top, "met4", x - 0.5, stage_top + 0.5, x + 0.5, plates["CZ"][1] + 1.0)
 
-    # IBF from the stage's top track up the channel between the groups
+    # IBF from the stage's top track up the channel between the groups, into
+    # the lowest row of its units, over a VDD plate. Over bare field the climb
+    # would couple to the substrate, and every femtofarad from IBF to VSS
+    # moves the tail's Vsg with the supply.
     x = plates["INPF"][2] + CAP_CHANNEL / 2 - 0.25
     y = middle([pad for pad in stage["IBF"] if near(pad[3], stage_top)][0])[1]
     via2(top, x, y)
     cut(top, "via3", x, y)
-    y_plate = middle(plates["IBF"])[1]
+    y_plate = plates["IBF"][1] - 0.5 + CAP_SIDE / 2
     rect(top, "met4", x - 1.0, y - 0.5, x + 1.0, y_plate + 2.0)
     rect(top, "met4", x - 1.0, y_plate - 2.0, plates["IBF"][0] + 1.0, y_plate + 2.0)
+    shield = (plates["INPF"][2] + 0.5 + 1.4, plates["CZ"][0] - 0.5 - 1.4)
+    bridge = cap_origin(0, caps_y, 0, CAP_BRIDGE_ROWS[0])[1] + CAP_SIDE / 2
+    rect(top, "met3", shield[0], y + 1.1, shield[1], bridge)
 
     # IBF's bottom plates on VDD, round the right-hand side
     pad = max(stage["VDD"], key=lambda box: (box[2], box[3]))
