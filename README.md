@@ -116,7 +116,7 @@ Two commands do all the set-up and checking:
 
 Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make crossings BENCHES="headroom noise"` (benches at the 32 crossings), `make layout-png`, `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table).
 
-The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone: unit tests, layout, the three sign-off configurations and the planted fault) took 91 s of wall time on an 8-core machine; a 2-core machine should take roughly three times as long.
+The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone with an empty HOME: unit tests, layout, the four sign-off configurations and the two planted faults) took 562 s of wall time on an 8-core machine, most of it the channel's benches on the extracted OTA; a 2-core machine should take roughly three times as long.
 
 ## 5 Repository
 
