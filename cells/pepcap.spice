@@ -5,12 +5,12 @@
 
 xbias   VDD VSS HOLD ib_ota ib_servo settle               pepcap_bias
 xref    VDD VSS vmid vref                                 pepcap_ref
-xota    VDD VSS vref MIC OUT ib_ota settle tail         pepcap_ota
+xota    VDD VSS vref MIC OUT ib_ota settle tail           pepcap_ota
 xarray  VDD VSS MIC OUT servo T0 T1 T2 T3                 pepcap_fbarray
 xpseudo VDD VSS MIC servo vref settle                     pepcap_pseudor
 xservo  VDD VSS OUT vmid servo ib_servo settle            pepcap_servo
 xtop    VDD VSS MIC OUT servo vref                        pepcap_top
-xwells  VDD VSS vref ib_ota tail                      pepcap_ota_wells
+xwells  VDD VSS vref ib_ota tail                          pepcap_ota_wells
 
 .ends pepcap
 

@@ -1239,9 +1239,9 @@ def track(cell, y, x0, x1, width=OTA_WIDE, layer="met3"):
     rect(cell, layer, min(x0, x1) - 0.3, y - width / 2, max(x0, x1) + 0.3, y + width / 2)
 
 
-def up_to_met4(cell, x, y):
-    cut(cell, "via2", x, y)
-    cut(cell, "via3", x, y)
+def label(cell, metal, name, x, y):
+    number, datatype = LAYERS[metal + "_label"]
+    cell.add(gdstk.Label(name, (kit.snap(x), kit.snap(y)), layer=number, texttype=datatype))
 
 
 def build():
@@ -1374,11 +1374,6 @@ def build():
     label(top, "met3", "D1", middle(core["D1"][0])[0] + 5.0, level["D1"])
     label(top, "met4", "IBF", x, y_plate)
     return top
-
-
-def label(cell, metal, name, x, y):
-    number, datatype = LAYERS[metal + "_label"]
-    cell.add(gdstk.Label(name, (kit.snap(x), kit.snap(y)), layer=number, texttype=datatype))
 
 
 if __name__ == "__main__":
