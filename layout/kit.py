@@ -174,19 +174,36 @@ def fingers(cell, x, y, w, l, count, endcap=0.13):
     return strips, gates, extent
 
 
-def tap(cell, kind, x0, y0, x1, y1):
-    """Tap strip with stacked licons and mcons under a met1 rail of the same extent."""
+def tap(cell, kind, x0, y0, x1, y1, metal=True, margin=0.0, grow=0.03):
+    """Tap strip with a licon every 0.5 um along its long side.
+
+    metal is the span (low, high) along the strip that a met1 rail covers,
+    with mcons under it: True covers the whole strip and None draws no met1.
+    margin keeps the licons that far inside the strip's ends, and grow is the
+    rail's overhang across the strip.
+    """
     implant = "psdm" if kind == "p" else "nsdm"
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     rect(cell, "li", x0, y0, x1, y1)
-    rect(cell, "met1", x0, y0 - 0.03, x1, y1 + 0.03)
-    yc = (y0 + y1) / 2
-    count = int((x1 - x0 - 0.24 - 0.17) // 0.5) + 1
-    start = (x0 + x1) / 2 - (count - 1) * 0.25
+    vertical = (y1 - y0) > (x1 - x0)
+    low, high = (y0, y1) if vertical else (x0, x1)
+    across = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
+    if metal is True:
+        metal = (low, high)
+    first, last = low + margin, high - margin
+    count = int((last - first - 0.24 - 0.17) // 0.5) + 1
+    start = (first + last) / 2 - (count - 1) * 0.25
     for index in range(count):
-        centred(cell, "licon", start + index * 0.5, yc, 0.17, 0.17)
-        centred(cell, "mcon", start + index * 0.5, yc, 0.17, 0.17)
+        along = start + index * 0.5
+        point = (across, along) if vertical else (along, across)
+        centred(cell, "licon", *point, 0.17, 0.17)
+        if metal and metal[0] + 0.2 <= along <= metal[1] - 0.2:
+            centred(cell, "mcon", *point, 0.17, 0.17)
+    if metal and vertical:
+        rect(cell, "met1", x0 - grow, metal[0], x1 + grow, metal[1])
+    elif metal:
+        rect(cell, "met1", metal[0], y0 - grow, metal[1], y1 + grow)
 
 
 def write(cell, path):

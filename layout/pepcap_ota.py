@@ -71,18 +71,6 @@ def core_middle(span):
     return (span[0] + span[1]) / 2
 
 
-def core_tap_column(cell, x0, y0, x1, y1, margin):
-    """Vertical n-tap in li only, so met1 crosses it; no licons near the rails."""
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    rect(cell, "li", x0, y0, x1, y1)
-    low, high = y0 + margin, y1 - margin
-    count = int((high - low - 0.24 - 0.17) // 0.5) + 1
-    start = (low + high) / 2 - (count - 1) * 0.25
-    for index in range(count):
-        centred(cell, "licon", (x0 + x1) / 2, start + index * 0.5, 0.17, 0.17)
-
-
 def core_gate(cell, gate_x, length, edge, contact_y):
     """Poly from a finger's diffusion edge to a contact at contact_y."""
     if contact_y < edge:
@@ -285,7 +273,7 @@ def core_draw_local(cell):
     for y in CORE_WELL_TAP:
         kit.tap(cell, "n", ring[0], y, ring[1], y + CORE_TAP_H)
     for x0 in (ring[0], ring[1] - CORE_TAP_H):
-        core_tap_column(cell, x0, CORE_WELL_TAP[0], x0 + CORE_TAP_H, CORE_WELL_TAP[1] + CORE_TAP_H, 0.6)
+        kit.tap(cell, "n", x0, CORE_WELL_TAP[0], x0 + CORE_TAP_H, CORE_WELL_TAP[1] + CORE_TAP_H, None, 0.6)
     rect(cell, "nwell", x_first - 1.7, CORE_NWELL[0], x_last + 1.7, CORE_NWELL[1])
 
     # ------------------------------------------------------------ pair lines
@@ -526,20 +514,6 @@ def stage_gate_bar(cell, gates, length, edge, bar):
     return middle
 
 
-def stage_tap_column(cell, x0, y0, x1, y1):
-    """Vertical p-tap with a licon and mcon every 0.5 um under a met1 rail."""
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    rect(cell, "li", x0, y0, x1, y1)
-    rect(cell, "met1", x0 - 0.1, y0, x1 + 0.1, y1)
-    xc = (x0 + x1) / 2
-    count = int((y1 - y0 - 0.41) // 0.5) + 1
-    start = (y0 + y1) / 2 - (count - 1) * 0.25
-    for index in range(count):
-        kit.centred(cell, "licon", xc, start + index * 0.5, 0.17, 0.17)
-        kit.centred(cell, "mcon", xc, start + index * 0.5, 0.17, 0.17)
-
-
 def stage_resistor(cell, xc, y0, width, length):
     """res_high_po, poly running up from y0; returns the head centres."""
     top = y0 + length + 2 * STAGE_RZ_HEAD
@@ -745,7 +719,7 @@ def stage_local():
     # ------------------------------------------------------------ VSS taps
     kit.tap(cell, "p", 0.4, 0.2, column[1], 0.6)
     rect(cell, "met1", 0, 0.1, right, 0.7)
-    stage_tap_column(cell, column[0], 0.6, column[1], STAGE_TOP - 3.0)
+    kit.tap(cell, "p", column[0], 0.6, column[1], STAGE_TOP - 3.0, grow=0.1)
     vss_x = (column[0] + column[1]) / 2
     rect(cell, "met2", vss_x - 0.5, 0, vss_x + 0.5, STAGE_TOP)
     for index in range(17):
@@ -819,30 +793,6 @@ FILTER_PAD       = 0.6      # port pad side on met2
 
 
 # ---------------------------------------------------------------- helpers
-def filter_tap(cell, kind, x0, y0, x1, y1, metal=None):
-    """Tap strip contacted along its long side; met1 over the span metal (low, high) if given."""
-    implant = "psdm" if kind == "p" else "nsdm"
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    rect(cell, "li", x0, y0, x1, y1)
-    vertical = (y1 - y0) > (x1 - x0)
-    low, high = (y0, y1) if vertical else (x0, x1)
-    middle = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
-    count = int((high - low - 0.41) // 0.5) + 1
-    start = (low + high) / 2 - (count - 1) * 0.25
-    for index in range(count):
-        along = start + index * 0.5
-        point = (middle, along) if vertical else (along, middle)
-        centred(cell, "licon", *point, 0.17, 0.17)
-        if metal and metal[0] + 0.2 <= along <= metal[1] - 0.2:
-            centred(cell, "mcon", *point, 0.17, 0.17)
-    if metal:
-        if vertical:
-            rect(cell, "met1", x0 - 0.03, metal[0], x1 + 0.03, metal[1])
-        else:
-            rect(cell, "met1", metal[0], y0 - 0.03, metal[1], y1 + 0.03)
-
-
 def filter_row(cell, x, bottom, bar_y, tap_y):
     """Row of fingers with drains run to the gate bar and sources to the tap, both in li."""
     w, l = FILTER_FINGER_W, FILTER_FINGER_L
@@ -987,8 +937,8 @@ def filter_block(cell):
     for pair in range(3):
         bottom = hole_p + FILTER_MARGIN + pair * FILTER_PAIR
         left = hole_x + FILTER_MARGIN if pair == 1 else tap_left
-        filter_tap(cell, "p", left, bottom, tap_right, bottom + FILTER_TAP_H,
-                   metal=(tap_left + 0.1, tap_right))
+        kit.tap(cell, "p", left, bottom, tap_right, bottom + FILTER_TAP_H,
+                metal=(tap_left + 0.1, tap_right))
         taps.append(bottom + FILTER_TAP_H / 2)
         if pair == 2:
             break
@@ -1027,8 +977,8 @@ def filter_block(cell):
     row_b_x = hole_x + 0.8
     stack_b_x = hole_x + 54.0
     vgb_spine = stack_b_x - 0.8
-    filter_tap(cell, "p", hole_x + FILTER_MARGIN, tap_b, tap_right, tap_b + FILTER_TAP_H,
-               metal=(hole_x + FILTER_MARGIN, vgb_spine - 0.4))
+    kit.tap(cell, "p", hole_x + FILTER_MARGIN, tap_b, tap_right, tap_b + FILTER_TAP_H,
+            metal=(hole_x + FILTER_MARGIN, vgb_spine - 0.4))
     up = tap_b + FILTER_TAP_H + FILTER_TAP_GAP
     bar_b = up + FILTER_FINGER_W + FILTER_BAR_GAP / 2
     strips, gates = filter_row(cell, row_b_x, up, bar_b, tap_b_y)
@@ -1112,10 +1062,10 @@ def filter_supply_ring(cell, kind, box):
     """Closed tap ring of FILTER_TAP_H with met1 over it."""
     x0, y0, x1, y1 = box
     h = FILTER_TAP_H
-    filter_tap(cell, kind, x0, y0, x1, y0 + h, metal=(x0, x1))
-    filter_tap(cell, kind, x0, y1 - h, x1, y1, metal=(x0, x1))
-    filter_tap(cell, kind, x0, y0 + h, x0 + h, y1 - h, metal=(y0 + h, y1 - h))
-    filter_tap(cell, kind, x1 - h, y0 + h, x1, y1 - h, metal=(y0 + h, y1 - h))
+    kit.tap(cell, kind, x0, y0, x1, y0 + h, metal=(x0, x1))
+    kit.tap(cell, kind, x0, y1 - h, x1, y1, metal=(x0, x1))
+    kit.tap(cell, kind, x0, y0 + h, x0 + h, y1 - h, metal=(y0 + h, y1 - h))
+    kit.tap(cell, kind, x1 - h, y0 + h, x1, y1 - h, metal=(y0 + h, y1 - h))
 
 
 # ================================================================ capacitors
