@@ -62,12 +62,17 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
 
 
+def label(cell, metal, name, x, y):
+    """Names the net under (x, y) on a metal, without making it a port."""
+    number, datatype = LAYERS[metal + "_label"]
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
 def pin(cell, metal, name, x0, y0, x1, y1):
     """Draws a port: metal, its pin shape and a label at the centre."""
     rect(cell, metal, x0, y0, x1, y1)
     rect(cell, metal + "_pin", x0, y0, x1, y1)
-    number, datatype = LAYERS[metal + "_label"]
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=datatype))
+    label(cell, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
 # ---------------------------------------------------------------- contacts

@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit                                                  # noqa: E402
-from kit import LAYERS, rect, cut, stack, poly_contact, centred     # noqa: E402
+from kit import rect, cut, stack, poly_contact, centred     # noqa: E402
 
 # ================================================================ core
 # ---------------------------------------------------------------- devices
@@ -428,10 +428,8 @@ def core_draw_local(cell):
     pad("D1", right("D1")[0], CORE_TOP - 0.8, right("D1")[1], CORE_TOP, draw=False)
 
     # inner nets named for the extraction
-    number, datatype = kit.LAYERS["met1_label"]
     for net, band in (("D2", d2_band), ("S1", lines["S1"][0]), ("S2", lines["S2"][0])):
-        cell.add(gdstk.Label(net, (kit.snap(active[0] + 1.0), kit.snap(core_middle(band))),
-                             layer=number, texttype=datatype))
+        kit.label(cell, "met1", net, active[0] + 1.0, core_middle(band))
     return pads
 
 
@@ -541,8 +539,7 @@ def stage_resistor(cell, xc, y0, width, length):
 def stage_label(cell, name, x, y):
     """mcon and met1 pad on an li node, labelled so the extraction keeps its name."""
     cut(cell, "mcon", x, y)
-    number, datatype = kit.LAYERS["met1_label"]
-    cell.add(gdstk.Label(name, (kit.snap(x), kit.snap(y)), layer=number, texttype=datatype))
+    kit.label(cell, "met1", name, x, y)
 
 
 # ---------------------------------------------------------------- replicas
@@ -864,9 +861,7 @@ def filter_stack(cell, x, tap_top, count, prefix, gate_to):
         middle = (low + high) / 2
         centred(cell, "mcon", side, middle, 0.17, 0.17)
         centred(cell, "met1", side, middle, 0.29, 0.29)
-        number, texttype = kit.LAYERS["met1_label"]
-        cell.add(gdstk.Label(f"{prefix}{node}", (kit.snap(side), kit.snap(middle)),
-                             layer=number, texttype=texttype))
+        kit.label(cell, "met1", f"{prefix}{node}", side, middle)
 
     # unit 1 source down to the tap
     rect(cell, "li", right - 0.085, tap_top - 0.2, right + 0.085, bottoms[0] + 0.21)
@@ -1189,11 +1184,6 @@ def track(cell, y, x0, x1, width=OTA_WIDE, layer="met3"):
     rect(cell, layer, min(x0, x1) - 0.3, y - width / 2, max(x0, x1) + 0.3, y + width / 2)
 
 
-def label(cell, metal, name, x, y):
-    number, datatype = LAYERS[metal + "_label"]
-    cell.add(gdstk.Label(name, (kit.snap(x), kit.snap(y)), layer=number, texttype=datatype))
-
-
 def build():
     top = gdstk.Cell("pepcap_ota")
 
@@ -1320,9 +1310,9 @@ def build():
         kit.pin(top, "met3", net, 0.3, y - OTA_RAIL / 2, 2.3, y + OTA_RAIL / 2)
     y = level["TAIL"]
     kit.pin(top, "met3", "TAIL", min(tail) - 0.3, y - 0.4, min(tail) + 1.0, y + 0.4)
-    label(top, "met3", "INPF", middle(core["INPF"][0])[0] - 5.0, level["INPF"])
-    label(top, "met3", "D1", middle(core["D1"][0])[0] + 5.0, level["D1"])
-    label(top, "met4", "IBF", x, y_plate)
+    kit.label(top, "met3", "INPF", middle(core["INPF"][0])[0] - 5.0, level["INPF"])
+    kit.label(top, "met3", "D1", middle(core["D1"][0])[0] + 5.0, level["D1"])
+    kit.label(top, "met4", "IBF", x, y_plate)
     return top
 
 
