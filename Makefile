@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 BENCHES ?= headroom
 
-.PHONY: all test unit layout layout-png signoff sizing sim crossings plots lock clean
+.PHONY: all test unit layout layout-png signoff sizing sim crossings plots spectra spl-sweep lock clean
 
 # typical channel and its figures
 all:
@@ -51,6 +51,15 @@ sim:
 # make crossings BENCHES="headroom noise"
 crossings:
 	$(PYTHON) -m pepcap.crossings $(BENCHES)
+
+# model records in doc/, too long for CI; a failed run is listed in its record
+spectra: layout
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 8 --out build/model/spectra
+	$(PYTHON) -m pepcap.records spectra build/model/spectra
+
+spl-sweep: layout
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model/spl
+	$(PYTHON) -m pepcap.records spl-sweep build/model/spl
 
 # datasheet plots from the last signoff run
 plots:

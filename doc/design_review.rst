@@ -7,8 +7,8 @@ Pepcap design review findings
 
 The plan was checked by working concrete cases through it at the worst
 corner. The findings, their fixes and the row, test or run that now covers
-each are listed in the following table. A finding marked *not yet* has no
-covering row or run in the project so far.
+each are listed in the following table. Every finding has a covering row,
+test or run.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,8 @@ covering row or run in the project so far.
      - The planted trim-bit fault would pass the trim row.
      - minor
      - Aim it at trim_step and model.
-     - not yet (that fault comes with the model)
+     - fault entries trim_bit3_half_step and trim_bit3_half_model
+       (tests/faults/trim_bit3_half.patch)
    * - R8
      - Trim by transient would take 30 to 60 minutes of CI.
      - minor
@@ -78,7 +79,8 @@ covering row or run in the project so far.
        1.44 V.
      - minor
      - Output devices with Vdsat of 0.12 V or less.
-     - not yet (crossing run of the THD bench, see section 2)
+     - THD bench at the 32 crossings (doc/crossings.rst) and row
+       thd_low_supply
    * - R10
      - The table lacked a leakage row, held the trim code only for
        mismatch, and ran noise at one supply.
@@ -92,7 +94,8 @@ covering row or run in the project so far.
      - minor
      - The code is set at power-up (datasheet); production trim reads gain
        by AC.
-     - not yet (recorded run of a code step)
+     - benches code_step and code_step_hold, recorded in
+       doc/datasheet.md section 6
    * - R12
      - Leakage and low-frequency peaking lines of the budget were low.
      - minor
@@ -153,7 +156,8 @@ shortest simulation that shows it.
        such as 15 fF from MIC to a VDD strap (38 dB PSRR).
      - serious
      - Benches must use the extracted OTA, array and pseudo-resistor.
-     - not yet (no block is drawn; listed in signoff/pending)
+     - every bench of signoff/pepcap.toml on the extracted OTA, array
+       and pseudo-resistor; row mic_vdd_coupling
 
 3 Changes to the plan
 =====================
@@ -386,10 +390,10 @@ for the drawn core and the model. Each finding below changed the plan.
        benches once its block is drawn.
      - serious
      - Each circuit fault on a drawn block patches its layout script and
-       its schematic together and rebuilds the layout. The pair-well fault
-       still patches the schematic alone, because the OTA is not drawn.
-     - the [[fault]] entries (pair-well fault now, the trim-bit fault with
-       the model)
+       its schematic together and rebuilds the layout.
+     - the [[fault]] entries of signoff/pepcap.toml: the pair-well fault
+       (OTA script and schematic) and the trim-bit fault (array script
+       and schematic)
    * - D2
      - A stress row that reads the tail current through @m names reads
        nothing on an extracted OTA.
@@ -422,7 +426,8 @@ for the drawn core and the model. Each finding below changed the plan.
      - First the repairs, the bias review, the array and the
        pseudo-resistor drawn; then the OTA drawn; then the model and the
        datasheet.
-     - signoff/pending lists the OTA's layout and the model
+     - done in that order; the model, the trim-bit fault and the
+       datasheet came last
 
 8 Changes since the channel landed
 ==================================

@@ -314,3 +314,30 @@ passives low. At 60 pF that crossing read 40.7 dB, and 38.9 dB to 42.1 dB
 over 12 mismatch samples. The capacitor is now 80 pF (64 units), with a VDD
 plate under IBF's route to it: 46.8 dB at ff_hot (signoff run) and 40.6 dB
 to 43.8 dB over the 12 samples at that crossing.
+
+29 Negative input capacitance in the model's OTA reading
+========================================================
+
+The model bench first read the OTA's input capacitance at 1 kHz from the
+drive current into INN, and found -0.54 pF at tt and -0.80 pF at ff_hot
+(model bench, extracted OTA). Two currents that are not the gate's own
+were in that reading. The 1 TOhm DC return from OUT carries A times the
+drive over 1 TOhm, which is -0.56 pF at 1 kHz, and the first stage feeds
+back onto INN through the layout, which gives a negative conductance of
+about 19 nS and a negative capacitance near the OTA's dominant pole. The
+bench now subtracts the return's current and reads the capacitance at
+100 kHz, where it is flat at 1.0 pF from 3 kHz to 10 MHz. With that value
+the model's upper -3 dB frequency at code 0 came within 3 % of the
+transistors' (ac bench, tt).
+
+30 THD floor in the model's level sweep
+=======================================
+
+The first level sweep read 0.0011 % to 0.0019 % of THD at every level from
+30 to 102 dB SPL (make spl-sweep). The servo's high-pass corner near 4 Hz
+starts with a slow exponential when the tone starts at zero, and 20 ms of
+settling left enough of it to leak into the harmonics over the two-cycle
+window. The sweep now reads the last two cycles after 250 ms, and the THD
+of the cubic term shows from about 84 dB SPL up. With abstol at 1e-15 the
+tone transients stopped with a time step too small on the model's output
+branch, so the sweep sets only reltol and vntol.

@@ -67,10 +67,21 @@ def startup(spec):
     return figure
 
 
+def codes(spec):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        table = measure.read_table(os.path.join(spec, "codes", corner, "codes.txt"), ["code", "gain_db"])
+        axes.plot(table["code"], table["gain_db"], marker="o", label=corner)
+    axes.axhline(6.0, color="0.5", linewidth=0.8)
+    axes.set_xticks(range(16))
+    label(axes, "trim code", "gain at 1 kHz (dB)", "Gain against trim code")
+    return figure
+
+
 def main(argv):
     spec = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "pepcap", "spec")
     os.makedirs(OUT, exist_ok=True)
-    for function in (passband, noise, startup):
+    for function in (passband, noise, startup, codes):
         figure = function(spec)
         figure.tight_layout()
         figure.savefig(os.path.join(OUT, function.__name__ + ".png"), dpi=90)

@@ -212,6 +212,16 @@ def integrated_rms(frequency, density, start, stop):
     return math.sqrt(np.trapezoid(power, grid))
 
 
+def a_weighting(frequency):
+    """A-weighting as a power ratio, 1 at 1 kHz (IEC 61672-1, frequency weightings)."""
+    f2 = np.asarray(frequency, dtype=float) ** 2
+    if np.any(f2 <= 0):
+        raise MeasureError("A-weighting needs positive frequencies")
+    response = (12194.0 ** 2 * f2 ** 2
+                / ((f2 + 20.6 ** 2) * np.sqrt((f2 + 107.7 ** 2) * (f2 + 737.9 ** 2)) * (f2 + 12194.0 ** 2)))
+    return (response * 10 ** (2.0 / 20)) ** 2
+
+
 def code_steps(gains_db):
     """Least reach either side of code 7 and the largest step between codes."""
     gains = np.asarray(gains_db, dtype=float)

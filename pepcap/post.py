@@ -24,6 +24,9 @@ WINDOW_S = 0.5e-3
 # What is left of the gmin across the junctions at -40 C (about -3e-18 S),
 # far below a conductance whose noise would show at the input
 JUNCTION_ROUNDING_S = 1e-16
+# time of the trim change in benches/code_step.sp, and of the HOLD pulse in
+# benches/code_step_hold.sp
+CODE_STEP_S = 2e-3
 # settle band of the OTA's filtered nodes IBF and INPF (V)
 FILTER_TOLERANCE = 0.010
 
@@ -125,6 +128,8 @@ def noise(folder):
                                 ("vn_uv", "noise_total.txt", "total")):
         table = measure.read_table(os.path.join(folder, name), ["frequency", column])
         figures[label] = 1e6 * measure.integrated_rms(table["frequency"], table[column], *BAND_HZ) / gain
+    weighted = table["total"] * np.sqrt(measure.a_weighting(table["frequency"]))
+    figures["vn_a_uv"] = 1e6 * measure.integrated_rms(table["frequency"], weighted, *BAND_HZ) / gain
     return figures
 
 
@@ -176,9 +181,21 @@ def startup_filters(folder):
     return {"t_settle_ms": 1e3 * max(settled)}
 
 
+def code_step(folder):
+    """OUT less half the supply before a code change at CODE_STEP_S and at the record's end."""
+    table = measure.read_table(os.path.join(folder, "code_step.txt"), ["time", "v(out)", "v(vdd)"])
+    time, out_mid = table["time"], table["v(out)"] - table["v(vdd)"] / 2
+    before = measure.window_mean(time, out_mid, CODE_STEP_S - WINDOW_S, CODE_STEP_S)
+    after = measure.window_mean(time, out_mid, time[-1] - WINDOW_S, time[-1])
+    step = out_mid[time >= CODE_STEP_S]
+    largest = float(step[np.argmax(np.abs(step - before))])
+    return {"out_before_mv": 1e3 * before, "out_step_mv": 1e3 * (largest - before),
+            "out_end_mv": 1e3 * after}
+
+
 BENCHES = {function.__name__: function for function in
            (channel, thd, ac, loop, servo, psrr, supply, codes, leak, pseudo, noise, startup, burst,
-            stress, startup_filters)}
+            stress, startup_filters, code_step)}
 
 
 def main(argv):

@@ -132,6 +132,17 @@ def test_integrated_rms_white_and_flicker():
     assert measure.integrated_rms(frequency, flicker, 20, 20e3) == pytest.approx(expected, rel=2e-3)
 
 
+@pytest.mark.parametrize("frequency, expected_db", [(31.5, -39.4), (100.0, -19.1), (1e3, 0.0), (10e3, -2.5)])
+def test_a_weighting_table(frequency, expected_db):
+    # values from the weighting table of IEC 61672-1
+    assert 10 * math.log10(measure.a_weighting(frequency)) == pytest.approx(expected_db, abs=0.15)
+
+
+def test_a_weighting_refuses_zero_frequency():
+    with pytest.raises(MeasureError):
+        measure.a_weighting([0.0, 1e3])
+
+
 def test_integrated_rms_band_outside_sweep():
     frequency = np.logspace(2, 4, 50)
     with pytest.raises(MeasureError):

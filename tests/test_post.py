@@ -85,6 +85,8 @@ def test_noise_refers_output_to_input(tmp_path):
     figures = post.noise(str(tmp_path))
     assert figures["vn_transistors_uv"] == pytest.approx(1e-2 * math.sqrt(19980), rel=1e-3)
     assert figures["vn_uv"] == pytest.approx(2e-2 * math.sqrt(19980), rel=1e-3)
+    # white noise through the A-weighting keeps about 12.47 kHz of the band
+    assert figures["vn_a_uv"] == pytest.approx(2e-2 * math.sqrt(12468), rel=0.02)
     assert figures["g_mic_fs"] == pytest.approx(3.5)
     assert figures["r_bias_gohm"] == pytest.approx(13.0)
     assert figures["r_input_gohm"] == pytest.approx(40.0)
@@ -202,3 +204,25 @@ def test_startup_filters_refuses_a_garbled_operating_point(tmp_path):
 def test_startup_filters_refuses_an_unsettled_node(tmp_path):
     with pytest.raises(MeasureError):
         post.startup_filters(startup_filters_folder(tmp_path, (0.1e-3, 5e-3, 0.1e-3)))
+
+
+def write_code_step(folder, before, dip, end):
+    # OUT sits at before, falls by dip at the code change and recovers to end
+    time = np.arange(0, 30e-3 + 2.5e-6, 5e-6)
+    recovery = end + (before + dip - end) * np.exp(-(time - 2e-3) / 3e-3)
+    out_mid = np.where(time <= 2e-3 + 1e-9, before, recovery)
+    write(folder, "code_step.txt", {"time": time, "v(out)": 0.9 + out_mid, "v(vdd)": np.full_like(time, 1.8)})
+
+
+@pytest.mark.parametrize("dip", [-0.138, 0.138])
+def test_code_step_before_step_and_end(tmp_path, dip):
+    write_code_step(tmp_path, 0.005, dip, -0.076)
+    figures = post.code_step(str(tmp_path))
+    assert figures["out_before_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["out_step_mv"] == pytest.approx(1e3 * dip, abs=0.5)
+    assert figures["out_end_mv"] == pytest.approx(-76.0, abs=0.1)
+
+
+def test_code_step_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.code_step(str(tmp_path))

@@ -38,45 +38,23 @@ The macro's pins are listed in the following table.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pepcap.toml` at the three corners of the following table. The OTA, the feedback array and the pseudo-resistor are simulated from their extracted layout (capacitance only), and the bias, reference and servo from their schematics with junction areas and estimated wire loads; the routes between blocks carry estimated loads, and the drawn wells their junction diodes (pepcap_top and pepcap_ota_wells in cells/pepcap.spice). tt is 1.8 V and 27 C, ss_cold is 1.62 V, -40 C with resistors and capacitors high, and ff_hot is 1.98 V, 85 C with both low. A row with several supplies or temperatures gives its worst value at each corner, and a row with mismatch gives its worst of 10 samples at tt. The column Extracted names the blocks that the row's bench simulates from their extraction (OTA, FA for the feedback array, PR for the pseudo-resistor).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its conditions, the typical curves, the trim table, power-up and HOLD, the model and the verification summary. The main figures are repeated in the following table. They come from `signoff run signoff/pepcap.toml`, with the OTA, the feedback array and the pseudo-resistor simulated from their extracted layout (capacitance only) and the bias, reference and servo from their schematics with estimated route loads between blocks. Min and max are taken over tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and the noise rows over 1.62 V to 1.98 V at each corner.
 
-| Row | Limit | Extracted | tt | ss_cold | ff_hot |
+| Figure | Limit | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| function_tt, gain at 1 kHz, code 7 (dB) | 5.7 to 6.3 at tt | OTA, FA, PR | 5.92 | | |
-| function, same run (dB) | 4.0 to 8.0 | OTA, FA, PR | 5.92 | 4.42 | 7.50 |
-| output_centre, OUT less VDD/2 (mV) | -50 to 50 | OTA, FA, PR | 4.7 (mismatch 7.2) | 4.2 | 6.3 |
-| noise, 20 Hz to 20 kHz at -40 and 27 C (uV rms) | 10 | OTA, FA, PR | 6.48 | 6.84 | 6.21 |
-| noise_hot, at 85 C (uV rms) | 15 | OTA, FA, PR | 12.63 | 12.67 | 12.90 |
-| noise_stretch, at 27 C (uV rms) | 7 (stretch) | OTA, FA, PR | 6.45 | 6.84 | 6.17 |
-| thd, 212 mV peak, code 0 (%) | 1 (stretch 0.3) | OTA, FA, PR | 0.021 | 0.017 | 0.076 |
-| passband_low (Hz) | at most 15 | OTA, FA, PR | 5.2 | 4.2 | 4.8 |
-| passband_high (kHz) | at least 40 | OTA, FA, PR | 649 | 621 | 689 |
-| phase_margin, OTA loop at code 15 (deg) | at least 55 | OTA, FA, PR | 90.1 | 89.8 | 89.6 |
-| servo_stability, code 15 (deg) | at least 45 | OTA, FA, PR | 90.8 | 91.0 | 65.1 |
-| startup, from all nodes at zero (ms) | at most 10 | OTA, FA, PR | 0.91 | 1.33 | 0.55 |
-| psrr at 1 kHz, input-referred (dB) | at least 40 | OTA, FA, PR | 47.7 (mismatch 47.5) | 47.5 | 46.8 |
-| supply_current (uA) | 75 at tt | OTA, FA, PR | 57.8 | | |
-| leakage onto MIC (fA) | -99 to 99 | OTA, FA, PR | 0.000 | -0.001 | -0.001 |
-| pseudo_corner (Hz) | at most 2 | OTA, FA, PR | 0.0008 | 0.0001 | 0.28 |
-| trim, error after trim, code held over -40 and 85 C, 1.62 and 1.98 V (dB) | -0.2 to 0.2 | OTA, FA, PR | -0.078 (mismatch -0.083) | -0.122 | 0.060 |
-| trim_span (dB) | at least 1.5 | OTA, FA, PR | 1.62 | 1.62 | 1.63 |
-| trim_step (dB) | at most 0.3 | OTA, FA, PR | 0.268 | 0.268 | 0.268 |
-| model, Verilog-A against transistors (dB) | -0.2 to 0.2 | | not built | | |
-| startup_slow_ramp, 20 ms ramp with HOLD (ms) | at most 30 | OTA, FA, PR | 20.07 | 20.11 | 20.05 |
-| thd_low_supply, at 1.62 V (%) | 1 | OTA, FA, PR | 0.019 | 0.017 | 0.075 |
-| stress_bias, IBF shift under 210 fA either way (mV) | at most 10 | OTA, FA, PR | 4.19 | 2.08 | 2.82 |
-| stress_vref, INPF shift under 24 fA either way (mV) | at most 10 | OTA, FA, PR | 3.25 | 1.60 | 0.59 |
-| stress_out_bias, stress_out_vref, OUT less VDD/2 under stress (mV) | -50 to 50 | OTA, FA, PR | 4.5 | 4.1 | 6.1 |
-| startup_filters, IBF and INPF within 10 mV (ms) | at most 10 | OTA, FA, PR | 0.91 | 1.33 | 0.55 |
-| burst_vref, INPF 10 ms after a 130 dB SPL burst (mV) | -5 to 5 (stretch) | OTA, FA, PR | -6.5 | -4.9 | -4.7 |
-| burst_out, OUT 10 ms after the burst (mV) | -50 to 50 (stretch) | OTA, FA, PR | 89.9 | -9.5 | 306.0 |
-| mic_vdd_coupling, MIC to VDD inside the drawn blocks (fF) | at most 3 | OTA, FA, PR | 0.06 | 0.06 | 0.06 |
+| Gain at 1 kHz, code 7, before trim | 5.7 to 6.3 at tt | 4.42 | 5.92 | 7.50 | dB |
+| Gain error after trim, code held over supply and temperature | -0.2 to 0.2 | -0.122 | | 0.060 | dB |
+| Input noise, 20 Hz to 20 kHz, -40 and 27 C | 10 | 5.33 | 6.45 | 6.84 | uV rms |
+| Input noise, 20 Hz to 20 kHz, 85 C | 15 | 12.46 | 12.52 | 12.90 | uV rms |
+| THD, 212 mV peak, 1 kHz, code 0 | 1 | 0.017 | 0.021 | 0.076 | % |
+| Low and high -3 dB frequencies, code 0 | 15 Hz, 40 kHz | 4.2 Hz, 621 kHz | 5.2 Hz, 649 kHz | 5.2 Hz, 689 kHz | |
+| Phase margin, OTA loop, code 15 | 55 | 89.6 | 90.1 | 90.1 | deg |
+| PSRR at 1 kHz, referred to the input | 40 | 46.8 | 47.7 | 47.7 | dB |
+| Supply current | 75 at tt | 41.4 | 57.8 | 78.3 | uA |
+| Trim step, largest | 0.3 | | 0.268 | 0.268 | dB |
+| Model gain against the transistors, 1 kHz, code 7 | -0.2 to 0.2 | -0.026 | -0.019 | -0.014 | dB |
 
-The rows from startup_slow_ramp down are the project's own. The stress rows inject ten times the hand estimate of gate tunnelling into each filtered node (21 fA into IBF and 2.4 fA into INPF, from the kit's own gate-current parameters, which the kit ships switched off). The burst rows lie above the specified input range and gate nothing. Before trim the gain at code 7 is 5.92 dB at tt, 4.42 dB at ss_cold and 7.50 dB at ff_hot, where the routine chooses codes 7, 1 and 14. The noise figures are output noise divided by the 1 kHz gain. ngspice gives the junctions and the zero-Vds channels no noise, so the noise bench adds 4 kT Re(Y) of the pseudo-resistor cell at MIC, taken from a replica at the channel's operating point, and 4 kT/R of each filter stack, with R measured on its filtered node. Open items are listed in signoff/pending, which CI prints.
-
-Each block's shortest bench and the noise bench were also run once at the 32 crossings of process, supply, temperature and passives on the extracted OTA, array and pseudo-resistor (`make crossings`, outside CI). Every row held there, and the results are in doc/crossings.rst. The worst noise at 85 C is 14.21 uV at fs, 1.62 V, passives high (13.84 uV to 14.75 uV over 12 mismatch samples), and the worst psrr 42.4 dB at fs, 1.62 V, 85 C, passives low (40.6 dB to 43.8 dB over 12 mismatch samples).
-
-The passband, the input-referred noise density and the power-up of the same run are plotted in doc/plots (passband.png, noise.png, startup.png), which `make plots` (doc/plots.py) writes from the run's bench data.
+Every row of the specification is met at every corner, and the planted circuit faults (three fault entries of two patches) are caught. The channel was also run once at the 32 crossings of process, supply, temperature and passives (`make crossings`, doc/crossings.rst), where every row held. Open items are listed in signoff/pending, which CI prints.
 
 ## 3 Layout
 
@@ -114,9 +92,9 @@ Two commands do all the set-up and checking:
 | `make` | simulates the typical channel (`signoff sim signoff/pepcap.toml channel --corner tt`) and prints its figures |
 | `make test` | what CI runs: the unit tests (`python3 -m pytest -q tests`), `make layout`, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make crossings BENCHES="headroom noise"` (benches at the 32 crossings), `make layout-png`, `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table).
+Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make crossings BENCHES="headroom noise"` (benches at the 32 crossings), `make spectra` and `make spl-sweep` (the model's noise spectra and level sweep, written to doc/spectra.rst and doc/spl_sweep.rst), `make layout-png`, `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table). These targets run outside CI.
 
-The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone with an empty HOME: unit tests, layout, the four sign-off configurations and the two planted faults) took 562 s of wall time on an 8-core machine, most of it the channel's benches on the extracted OTA; a 2-core machine should take roughly three times as long.
+The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, OpenVAF, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone with an empty HOME: unit tests, layout, the four sign-off configurations and their four fault entries) took CI_TIME s of wall time on an 8-core machine, most of it the channel's benches on the extracted OTA; a 2-core machine should take roughly three times as long.
 
 ## 5 Repository
 
@@ -127,8 +105,9 @@ The repository is laid out as in the following table.
 | cells/ | one hand-written SPICE subcircuit a block; pepcap.spice is the top, with the top-level well junctions and route loads |
 | benches/ | ngspice decks, one a bench, with their shared fixtures |
 | layout/ | gdstk scripts of the drawn blocks, the layer table and the layout picture script |
-| pepcap/ | bench measurements (post.py, measure.py, coupling.py), the production trim routine (trim.py) and the crossing runner (crossings.py) |
+| model/ | the Verilog-A model of the channel (pepcap.va) |
+| pepcap/ | bench measurements (post.py, measure.py, coupling.py), the production trim routine (trim.py), the model's parameter fit and bench (model.py), its records (records.py) and the crossing runner (crossings.py) |
 | sizing/ | gm/ID, capacitance and noise tables from ngspice sweeps, and the input-pair optimisation |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
-| tests/ | unit tests of the measurements, the trim routine, the crossing runner and the sizing core; cases/ holds their input files, faults/ the planted faults |
-| doc/ | design review table, design failure notes, crossing runs and plots |
+| tests/ | unit tests of the measurements, the trim routine, the model's fits and compiled model, the records, the crossing runner and the sizing core; cases/ holds their input files, faults/ the planted faults |
+| doc/ | the datasheet, design review table, design failure notes, crossing runs, the model's records and plots |
