@@ -11,7 +11,6 @@ model, never to set a parameter.
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -281,16 +280,10 @@ def run_deck(folder, name, header, netlist, body):
         raise ModelError(f"ngspice failed on {deck} (exit {result.returncode})")
 
 
-def inline(root, text):
-    """Deck text with its bench includes inlined and its cell includes made absolute."""
-    text = re.sub(r"(?m)^\.include (benches/\S+)$", lambda match: trim.read_fixture(root, match.group(1)), text)
-    return text.replace(".include cells/", f".include {root}/cells/")
-
-
 def bench_body(root, name):
     """A bench deck without its title line."""
     with open(os.path.join(root, name)) as handle:
-        return inline(root, handle.read().split("\n", 1)[1])
+        return trim.inline(root, handle.read().split("\n", 1)[1])
 
 
 def read_blocks(folder):
@@ -478,20 +471,20 @@ def bench():
         header = handle.read()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runs = {"blocks": inline(root, ".include cells/pepcap.spice\n" + BLOCKS),
+    runs = {"blocks": trim.inline(root, ".include cells/pepcap.spice\n" + BLOCKS),
             "noise": bench_body(root, "benches/noise.sp"),
             "thd": bench_body(root, "benches/thd.sp"),
-            "gain": inline(root, GAIN)}
+            "gain": trim.inline(root, GAIN)}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = [pool.submit(run_deck, folder, name, header, netlist, body) for name, body in runs.items()]
         for job in jobs:
             job.result()
 
+    frequency, density = read_noise(folder)
     parameters = read_blocks(folder)
-    parameters.update(fit_noise(*read_noise(folder)))
+    parameters.update(fit_noise(frequency, density))
     parameters["a3"] = read_thd(folder)
     transistor_gain = read_value(os.path.join(folder, "gain.txt"), "gain")
-    frequency, density = read_noise(folder)
     transistor_noise = measure.integrated_rms(frequency, density, *BAND_HZ)
 
     osdi = compile_model(root, folder)

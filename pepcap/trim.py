@@ -114,12 +114,16 @@ end
 """
 
 
-def read_fixture(root, name):
-    """A bench fixture with its bench includes inlined and its cell includes made absolute."""
-    with open(os.path.join(root, name)) as handle:
-        text = handle.read()
+def inline(root, text):
+    """Deck text with its bench includes inlined and its cell includes made absolute."""
     text = re.sub(r"(?m)^\.include (benches/\S+)$", lambda match: read_fixture(root, match.group(1)), text)
     return text.replace(".include cells/", f".include {root}/cells/")
+
+
+def read_fixture(root, name):
+    """A bench fixture from the project, inlined as inline() does."""
+    with open(os.path.join(root, name)) as handle:
+        return inline(root, handle.read())
 
 
 def simulate_gains(folder, name, header, netlist, temp, vdd, codes):

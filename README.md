@@ -94,7 +94,7 @@ Two commands do all the set-up and checking:
 
 Other targets are `make sim BENCH=noise CORNER=ff_hot` (one bench at one corner), `make crossings BENCHES="headroom noise"` (benches at the 32 crossings), `make spectra` and `make spl-sweep` (the model's noise spectra and level sweep, written to doc/spectra.rst and doc/spl_sweep.rst), `make layout-png`, `make sizing` (the input pair and mirror sizing run), `make plots` and `make lock` (compares the locked specification table). These targets run outside CI.
 
-The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, OpenVAF, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone with an empty HOME: unit tests, layout, the four sign-off configurations and their four fault entries) took CI_TIME s of wall time on an 8-core machine, most of it the channel's benches on the extracted OTA; a 2-core machine should take roughly three times as long.
+The sign-off tool `signoff` is required; it is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. ngspice 45, OpenVAF, Magic, Netgen and KLayout are required too, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest; .ci/run installs the Python packages. A whole CI run (.ci/run on a fresh clone with an empty HOME: unit tests, layout, the four sign-off configurations and their four fault entries) took 1105 s of wall time on an 8-core machine, most of it the channel's benches on the extracted OTA; a 2-core machine should take roughly three times as long.
 
 ## 5 Repository
 

@@ -25,10 +25,10 @@ The macro's pins are listed in the following table.
 
 | Pin | Direction | Description |
 |---|---|---|
-| MIC | analog in | virtual-ground input, one microphone terminal; the other terminal goes to the microphone's bias |
+| MIC | analog in | virtual-ground input for one microphone terminal, whose other terminal goes to the microphone's bias |
 | OUT | analog out | output centred at VDD/2, drives 2 pF |
-| T3 T2 T1 T0 | digital in | gain trim, binary, T3 the most significant bit; code 7 is nominal |
-| HOLD | digital in | high holds the settle pulse and restarts it; tie to the chip's power-good |
+| T3 T2 T1 T0 | digital in | gain trim, binary with T3 the most significant bit, code 7 nominal |
+| HOLD | digital in | high holds the settle pulse and its fall restarts it, tied to the chip's power-good |
 | VDD VSS | supply | 1.62 V to 1.98 V |
 
 ## 3 Operating conditions
@@ -142,7 +142,7 @@ The gain is Cmic/Cf, where Cf is 32 + code units of the array, so 1/gain is a li
 
 The production routine (pepcap/trim.py) measures the gain by AC at 1 kHz at codes 0 and 15 at 27 C and 1.8 V, fits 1/gain as a line in code, rounds to the nearest code and clamps it to 0 to 15. A target that the clamped code misses by more than 0.2 dB is refused as unreachable. `python3 -m pepcap.trim fit FILE` chooses a code from a file of measured gains (columns code and gain_db). In the sign-off run the routine chose code 7 at tt, 1 at ss_cold and 14 at ff_hot, and the gain then stayed within -0.122 dB to 0.060 dB of 6.0 dB over supply and temperature (section 4).
 
-The code must be set at power-up, or under a HOLD pulse. A change while the channel runs moves the input's charge balance, which the servo can return only partly through Cz, and the rest drains through the pseudo-resistor over seconds to hours. The following table gives OUT less VDD/2 for a change from code 7 to 15 at 2 ms, 28 ms after the change, without and with a 1 ms HOLD pulse around it (benches code_step and code_step_hold, `signoff sim signoff/pepcap.toml code_step code_step_hold`, extracted, recorded outside CI).
+The code must be set at power-up, or under a HOLD pulse. A change while the channel runs moves the input's charge balance. The servo can return only part of it through Cz, and the rest drains through the pseudo-resistor with the input node's time constant, from about 0.6 s at ff_hot to 22 minutes at ss_cold (row pseudo_corner). The following table gives OUT less VDD/2 for a change from code 7 to 15 at 2 ms, 28 ms after the change, without and with a 1 ms HOLD pulse around it (benches code_step and code_step_hold, `signoff sim signoff/pepcap.toml code_step code_step_hold`, extracted, recorded outside CI).
 
 | Corner | Before (mV) | Step (mV) | 28 ms after, no HOLD (mV) | 28 ms after, HOLD pulse (mV) |
 |---|---|---|---|---|
@@ -160,12 +160,12 @@ An overload above the specified range pumps the input node. After a 10 ms burst 
 
 ## 8 Model
 
-model/pepcap.va is a Verilog-A model of the channel for system planning, compiled by OpenVAF (`openvaf model/pepcap.va`) and loaded in ngspice with `pre_osdi`. Its pins are MIC, OUT, VDD and VSS, with the microphone outside on MIC as for the macro, and the trim code is its parameter `code`. It is continuous-time only, because OpenVAF compiles no event or delay operator. Its equations are those of the channel's small-signal circuit:
+model/pepcap.va is a Verilog-A model of the channel for system planning, compiled by OpenVAF (`openvaf model/pepcap.va`) and loaded in ngspice with `pre_osdi`. Its pins are MIC, OUT, VDD and VSS, with the microphone outside on MIC as for the macro, and the trim code is its parameter `code`. It is continuous-time only, because OpenVAF compiles no event or delay operator. Its equations are those of the channel's small-signal circuit, as listed below.
 
-- the input node carries Cin + Cg(code) to VSS, Cf(code) = cf0 + code cf_step to the OTA's output and the pseudo-resistor gpr in parallel with Cz to SERVO;
-- the OTA has a DC gain a0 and poles fp1 and fp2, with its reference input at 0.35 VDD;
-- the servo is an integrator of OUT less VDD/2 with transconductance gms into cs;
-- the input-referred noise density is sw + kf/f + k2/f^2 through a 1.2 pF microphone, placed as the OTA's input noise (white and 1/f) and a current at MIC (1/f^2);
+- The input node carries Cin + Cg(code) to VSS, Cf(code) = cf0 + code cf_step to the OTA's output, and the pseudo-resistor gpr in parallel with Cz to SERVO.
+- The OTA has a DC gain a0 and poles fp1 and fp2, with its reference input at 0.35 VDD.
+- The servo integrates OUT less VDD/2 with transconductance gms into cs.
+- The input-referred noise density is sw + kf/f + k2/f^2 through a 1.2 pF microphone. The white and 1/f parts are placed as the OTA's input noise and the 1/f^2 part as a current at MIC.
 - OUT is VDD/2 + y + a3 y^3, where y is the linear output about VDD/2.
 
 The model bench (`python3 -m pepcap.model bench`, bench model of signoff/pepcap.toml) takes every parameter from block simulations at the same corner, on the same extracted netlists: the OTA alone with 2 pF (a0, fp1, fp2, and Cin at 100 kHz), the array alone at codes 0 and 15 (the line of Cf and Cg, and Cz), the pseudo-resistor alone at its operating point (gpr), the servo alone (gms, cs), the top-level route estimate on MIC, the noise bench's spectrum (sw, kf, k2, fitted from 20 Hz to 20 kHz) and the THD bench's third harmonic (a3). The channel's gain at 1 kHz and code 7 is simulated only to be compared with the model. The fitted parameters of the sign-off run are listed in the following table.
@@ -188,7 +188,7 @@ The model bench (`python3 -m pepcap.model bench`, bench model of signoff/pepcap.
 | sqrt(k2 / sw) | 1/f^2 corner | 227 | 236 | 1399 | Hz |
 | a3 | cubic coefficient | -0.0018 | -0.0019 | -0.0036 | 1/V^2 |
 
-The fit of fp2 is bounded at 1000 times the OTA's unity-gain frequency, and at tt and ss_cold it sits at that bound: the compensation zero lifts the OTA's phase above the dominant pole's alone up to twice the unity-gain frequency, so a second pole shows there only at ff_hot. The noise terms describe the density inside the band, where the 1/f and 1/f^2 parts are hard to tell apart, so outside 20 Hz to 20 kHz the model's density is an extrapolation.
+The fit of fp2 is bounded at 1000 times the OTA's unity-gain frequency, and at tt and ss_cold it sits at that bound, because the compensation zero lifts the OTA's phase above the dominant pole's alone up to twice the unity-gain frequency. A second pole shows in the fit only at ff_hot. The noise terms describe the density inside the band, where the 1/f and 1/f^2 parts are hard to tell apart, so outside 20 Hz to 20 kHz the model's density is an extrapolation.
 
 The model's agreement with the transistors in the sign-off run is given in the following table. Row model holds the gain error within 0.2 dB at every corner. The noise columns are the model's and the noise bench's input noise from 20 Hz to 20 kHz at each corner's own temperature and supply.
 
@@ -204,11 +204,11 @@ The model also carries the passband. At code 0 its -3 dB frequencies are 5.11 Hz
 
 ## 9 Verification summary
 
-CI (.ci/run) runs the unit tests, draws the three blocks and runs `signoff run` on the four configurations of signoff/, whose results are listed in the following table.
+CI (.ci/run) runs the unit tests, draws the three blocks and runs `signoff run` on the four configurations of signoff/, whose results are listed in the following table. On a fresh clone with an empty HOME it took 1105 s of wall time on 8 cores, and all 136 unit tests passed.
 
 | Configuration | Checks | Result |
 |---|---|---|
-| signoff/pepcap.toml | the 30 specification and project rows at tt, ss_cold and ff_hot, on the extracted OTA, array and pseudo-resistor; the three circuit faults | SIGNOFF PASS: 30 of 30 rows met, 3 of 3 faults caught |
+| signoff/pepcap.toml | the 30 specification and project rows at tt, ss_cold and ff_hot, on the extracted OTA, array and pseudo-resistor, and the three circuit fault entries | SIGNOFF PASS: 30 of 30 rows met, 3 of 3 faults caught |
 | signoff/pepcap_ota.toml | DRC, LVS, extraction, row ota_ugf, the crossed-gate layout fault | SIGNOFF PASS |
 | signoff/pepcap_fbarray.toml | DRC, LVS, extraction, row fbarray_span | SIGNOFF PASS |
 | signoff/pepcap_pseudor.toml | DRC, LVS, extraction, rows pseudor_conductance and pseudor_settle | SIGNOFF PASS |
