@@ -196,7 +196,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let servo_offset = v(svin) - v(vmid)
 
 * OTA open-loop response and input capacitance
 alter @vdrive[acmag] = 1
@@ -269,15 +268,20 @@ echo "$&gain" >> gain.txt
 """
 
 
-def run_deck(folder, name, header, netlist, body):
-    """One ngspice run of header, netlist and body in folder; raises where it fails."""
+def simulate(folder, name, text):
+    """One ngspice run of a deck written to folder/name.sp; raises where it fails."""
     deck = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     with open(deck, "w") as handle:
-        handle.write(f"Pepcap model parameters, {name}\n{header}\n.include {netlist}\n{body}")
+        handle.write(text)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {deck} (exit {result.returncode})")
+
+
+def run_deck(folder, name, header, netlist, body):
+    """One block or bench run of header, netlist and body in folder."""
+    simulate(folder, name, f"Pepcap model parameters, {name}\n{header}\n.include {netlist}\n{body}")
 
 
 def bench_body(root, name):
@@ -382,15 +386,8 @@ def model_card(parameters, code):
 
 
 def run_model(folder, name, osdi, parameters, vdd, control, code=NOMINAL_CODE, source=""):
-    deck = os.path.abspath(os.path.join(folder, f"{name}.sp"))
-    osdi = os.path.abspath(osdi)
-    with open(deck, "w") as handle:
-        handle.write(MODEL.format(name=name, vdd=vdd, source=source, cmic=CMIC, osdi=osdi,
-                                  parameters=model_card(parameters, code), control=control))
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice failed on {deck} (exit {result.returncode})")
+    simulate(folder, name, MODEL.format(name=name, vdd=vdd, source=source, cmic=CMIC, osdi=os.path.abspath(osdi),
+                                        parameters=model_card(parameters, code), control=control))
 
 
 MODEL_CHECK = """ac lin 1 1k 1k

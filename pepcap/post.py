@@ -128,8 +128,9 @@ def noise(folder):
                                 ("vn_uv", "noise_total.txt", "total")):
         table = measure.read_table(os.path.join(folder, name), ["frequency", column])
         figures[label] = 1e6 * measure.integrated_rms(table["frequency"], table[column], *BAND_HZ) / gain
-    weighted = table["total"] * np.sqrt(measure.a_weighting(table["frequency"]))
-    figures["vn_a_uv"] = 1e6 * measure.integrated_rms(table["frequency"], weighted, *BAND_HZ) / gain
+        if column == "total":
+            weighted = table["total"] * np.sqrt(measure.a_weighting(table["frequency"]))
+            figures["vn_a_uv"] = 1e6 * measure.integrated_rms(table["frequency"], weighted, *BAND_HZ) / gain
     return figures
 
 
