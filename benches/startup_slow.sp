@@ -1,10 +1,10 @@
-Pepcap power-up on a 20 ms supply ramp with HOLD from power-good, code 7
+Pepcap power-up on a 20 ms supply ramp with HOLD from power-on reset, code 7
 *------------------------------------------------------------------------------
 * startup_slow.sp    Power-up on a 20 ms ramp with HOLD
 *------------------------------------------------------------------------------
 .include benches/startup.inc
 
-* The chip's power-good holds HOLD high until 1 ms after the ramp ends.
+* The chip's power-on reset holds HOLD high until 1 ms after the ramp ends.
 vdd   VDD 0 dc {vdd} pwl(0 0 20m {vdd})
 vhold HOLDS 0 dc 0 pwl(0 0 20m {vdd} 21m {vdd} 21.001m 0)
 

@@ -50,7 +50,7 @@ XPT4  T4    VBP T3  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 
 XPT5  T5    VBP T4  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPT6  T     VBP T5  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNT   T     RST VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
-* HOLD from the chip's power-good keeps the timer at zero, so a supply ramp
+* HOLD from the chip's power-on reset keeps the timer at zero, so a supply ramp
 * slower than the pulse still gets its full length after VDD is up
 XNH   T     HOLD VSS VSS sky130_fd_pr__nfet_01v8    w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT1  VSS   T   VSS VSS sky130_fd_pr__nfet_01v8     w=30   l=20 ad=8.7  as=8.7  pd=60.6 ps=60.6

@@ -121,7 +121,7 @@ shortest simulation that shows it.
      - A 20 ms supply ramp outlasts a 1 ms SETTLE pulse timed from bias
        start-up, so VREF and MIC freeze off-centre.
      - serious
-     - HOLD pin from the chip's power-good holds the settle timer at zero;
+     - HOLD pin from the chip's power-on reset holds the settle timer at zero;
        the pulse is timed from its fall. Run with HOLD tied low recorded in
        doc/failures.rst, note 6.
      - row startup_slow_ramp (benches/startup_slow.sp, every corner)

@@ -64,7 +64,7 @@ run once at tt with HOLD tied low (20 ms ramp to 1.8 V), SETTLE fell at
 14.4 ms with VDD at 1.29 V. VREF then held 0.359 V instead of 0.50 V, and
 OUT sat at 0.63 V to 0.67 V to the end of the 30 ms run, hours from its
 value. A supply detector cannot fix it, because 1.62 V is a legal supply.
-The macro has a HOLD pin, tied to the chip's power-good, which holds the
+The macro has a HOLD pin, tied to the chip's power-on reset, which holds the
 timer at zero, so the 1 ms is counted from its fall. Row startup_slow_ramp
 runs the same ramp with HOLD released 1 ms after it.
 

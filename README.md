@@ -33,7 +33,7 @@ The macro's pins are listed in the following table.
 | MIC | analog in | virtual-ground input, one microphone terminal |
 | OUT | analog out | output at VDD/2, drives 2 pF |
 | T3 T2 T1 T0 | digital in | gain trim, binary, static, set at power-up; code 7 is nominal |
-| HOLD | digital in | high holds the settle pulse; tie to the chip's power-good, or to VSS when VDD ramps in under 1 ms |
+| HOLD | digital in | high holds the settle pulse and its fall restarts it. Tie it to the chip's power-on reset, which is high until VDD is good, and never to an active-high power-good. Tie it to VSS where VDD ramps in under 1 ms. |
 | VDD VSS | supply | 1.62 V to 1.98 V |
 
 ## 2 Results

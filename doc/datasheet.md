@@ -28,7 +28,7 @@ The macro's pins are listed in the following table.
 | MIC | analog in | virtual-ground input for one microphone terminal, whose other terminal goes to the microphone's bias |
 | OUT | analog out | output centred at VDD/2, drives 2 pF |
 | T3 T2 T1 T0 | digital in | gain trim, binary with T3 the most significant bit, code 7 nominal |
-| HOLD | digital in | high holds the settle pulse and its fall restarts it, tied to the chip's power-good |
+| HOLD | digital in | high holds the settle pulse and its fall restarts it. Tie it to the chip's power-on reset, which is high until VDD is good, and never to an active-high power-good. Tie it to VSS where VDD ramps in under 1 ms. |
 | VDD VSS | supply | 1.62 V to 1.98 V |
 
 ## 3 Operating conditions
@@ -154,7 +154,7 @@ The code must be set at power-up, or under a HOLD pulse. A change while the chan
 
 When VDD comes up, the bias block starts, and its settle pulse SETTLE goes high for about 2.6 ms at tt. While SETTLE is high, a bypass closes across the OTA's reference filter, a switch joins MIC to SERVO, the servo's main tail is off and a small settle pair holds OUT. The channel is centred within 0.55 ms to 1.33 ms of a 50 us supply ramp (startup bench), with OUT within 50 mV of VDD/2 and the OTA's filtered nodes within 10 mV of their operating points.
 
-HOLD high keeps the settle timer at zero, and its fall starts a full pulse. It should be tied to the chip's power-good, so that a supply ramp slower than the pulse still gets the whole pulse after VDD is up. On a 20 ms ramp with HOLD released 1 ms after it, the channel is centred 20.05 ms to 20.11 ms after the ramp began (startup_slow bench). HOLD may be tied to VSS where VDD ramps in under 1 ms. A HOLD pulse also re-centres the channel after a code change (section 6).
+HOLD high keeps the settle timer at zero, and its fall starts a full pulse. It should be tied to the chip's power-on reset, which stays high until VDD is good, so that a supply ramp slower than the pulse still gets the whole pulse after VDD is up. On a 20 ms ramp with HOLD released 1 ms after it, the channel is centred 20.05 ms to 20.11 ms after the ramp began (startup_slow bench). HOLD may be tied to VSS where VDD ramps in under 1 ms. A HOLD pulse also re-centres the channel after a code change (section 6).
 
 An overload above the specified range pumps the input node. After a 10 ms burst at 130 dB SPL (1.34 V peak) the filtered reference INPF is 4.7 mV to 6.5 mV low and OUT is 90 mV off centre at tt and 306 mV at ff_hot 10 ms later (burst bench, stretch rows that gate nothing). A HOLD pulse after such an overload was not run.
 
