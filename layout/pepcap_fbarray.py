@@ -245,7 +245,7 @@ def draw_rows(top):
     x0 = SLICE_X - 1.2
     x1 = SLICE_X + 3 * SLICE_PITCH + 5.1
     y = SLICE_Y
-    rect(top, "nsdm", x0 + 0.3, y + N_ROW - 0.125, x1 - 0.3, y + 3.125)
+    rect(top, "nsdm", x0 + 0.3, y + N_ROW - 0.125, x1 - 0.15, y + 3.125)    # nsd.5a past the last pull-down
     rect(top, "psdm", x0 + 0.3, y + P_ROW - 0.125, x1 - 0.3, y + 9.425)
     rect(top, "npc", x0 + 0.3, y + 3.3, x1 - 0.3, y + 4.9)
     rect(top, "nwell", x0 - 0.3, y + 4.9, x1 + 0.3, y + 10.45)
